@@ -1,0 +1,352 @@
+"""TARQ measurements"""
+
+import math
+
+import numpy as np
+
+
+class MeasurementError(ValueError):
+    pass
+
+
+# Tables written by ngspice
+
+def read_table(path, names):
+    """Columns of an ngspice wrdata file (wr_singlescale, wr_vecnames) by name.
+
+    A complex vector fills two columns under one name and is returned complex.
+    """
+    try:
+        with open(path) as handle:
+            lines = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise MeasurementError(f"cannot read {path}: {error}") from error
+    if len(lines) < 3:
+        raise MeasurementError(f"{path}: fewer than two data rows")
+    header = lines[0]
+    try:
+        data = np.array([[float(word) for word in row] for row in lines[1:]])
+    except ValueError as error:
+        raise MeasurementError(f"{path}: unparsed line ({error})") from error
+    if data.ndim != 2 or data.shape[1] != len(header):
+        raise MeasurementError(f"{path}: rows do not match the header {header}")
+    if not np.all(np.isfinite(data)):
+        raise MeasurementError(f"{path}: a value is not finite")
+
+    columns = {"scale": data[:, 0]}
+    for name in names:
+        where = [index for index, word in enumerate(header) if word == name]
+        if len(where) == 1:
+            columns[name] = data[:, where[0]]
+        elif len(where) == 2 and where[1] == where[0] + 1:
+            columns[name] = data[:, where[0]] + 1j * data[:, where[1]]
+        else:
+            raise MeasurementError(f"{path}: no column {name} in {header}")
+    return columns
+
+
+def read_raw(path):
+    """Real vectors of an ASCII ngspice raw file, by name, in file order."""
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise MeasurementError(f"cannot read {path}: {error}") from error
+    try:
+        count = int(next(l for l in lines if l.startswith("No. Variables:")).split(":")[1])
+        points = int(next(l for l in lines if l.startswith("No. Points:")).split(":")[1])
+        start = lines.index("Variables:") + 1
+        values_at = lines.index("Values:") + 1
+    except (StopIteration, ValueError) as error:
+        raise MeasurementError(f"{path}: not an ASCII raw file") from error
+    if "complex" in " ".join(l for l in lines[:start] if l.startswith("Flags:")):
+        raise MeasurementError(f"{path}: complex raw files are not read here")
+
+    names = [lines[start + k].split("\t")[2] for k in range(count)]
+    numbers = []
+    for line in lines[values_at:]:
+        words = line.split()
+        if not words:
+            continue
+        try:
+            numbers.append(float(words[-1]))
+        except ValueError as error:
+            raise MeasurementError(f"{path}: unparsed value {line!r}") from error
+    if len(numbers) != count * points:
+        raise MeasurementError(f"{path}: {len(numbers)} values, expected {count * points}")
+    table = np.array(numbers).reshape(points, count)
+    if not np.all(np.isfinite(table)):
+        raise MeasurementError(f"{path}: a value is not finite")
+    return [(name, table[:, k]) for k, name in enumerate(names)]
+
+
+def resample(time, value, step):
+    """The record on a uniform grid, from a strictly rising time axis."""
+    time = np.asarray(time, float)
+    value = np.asarray(value, float)
+    if time.size < 2 or np.any(np.diff(time) <= 0):
+        raise MeasurementError("time axis is not strictly rising")
+    grid = np.arange(time[0], time[-1] + step / 2, step)
+    return grid, np.interp(grid, time, value)
+
+
+# Tone amplitudes
+
+def fit_tones(time, value, frequencies):
+    """Least-squares amplitude of each tone, with a constant in the fit."""
+    time = np.asarray(time, float)
+    columns = [np.ones_like(time)]
+    for frequency in frequencies:
+        phase = 2 * math.pi * frequency * time
+        columns += [np.sin(phase), np.cos(phase)]
+    basis = np.column_stack(columns)
+    if basis.shape[0] < basis.shape[1] * 2:
+        raise MeasurementError("too few samples for the fit")
+    weights, *_ = np.linalg.lstsq(basis, np.asarray(value, float), rcond=None)
+    return [math.hypot(weights[1 + 2 * k], weights[2 + 2 * k]) for k in range(len(frequencies))]
+
+
+def track_tone(time, value, tone=1e3, beside=105.0, window=2e-3, stride=1e-4):
+    """Amplitude of one tone in a sliding window, fitted beside a second tone.
+
+    Returns the start time of each window and the tone's amplitude in it.
+    """
+    time = np.asarray(time, float)
+    value = np.asarray(value, float)
+    starts, amplitudes = [], []
+    count = int(math.floor((time[-1] - time[0] - window) / stride + 1e-9)) + 1
+    if count < 1:
+        raise MeasurementError("record shorter than one window")
+    for index in range(count):
+        start = time[0] + index * stride
+        inside = (time >= start - 1e-12) & (time < start + window - 1e-12)
+        amplitudes.append(fit_tones(time[inside], value[inside], [tone, beside])[0])
+        starts.append(start)
+    return np.array(starts), np.array(amplitudes)
+
+
+def stress_figures(time, value, t_on=10e-3, t_off=48.10e-3, reference=(5e-3, 10e-3),
+                   window=2e-3, stride=1e-4, period=1e-3, tolerance_db=1.0):
+    """Rise and recovery of the 1 kHz output component under the stress input.
+
+    Returns (rise_db, recovery_cycles, recovered). When the record ends before
+    the tone settles, recovery_cycles is the record length after t_off and
+    recovered is False.
+    """
+    time, value = np.asarray(time, float), np.asarray(value, float)
+    if time[0] > reference[0] or time[-1] < t_off + window:
+        raise MeasurementError("record does not span the reference and the recovery")
+    starts, amplitudes = track_tone(time, value, window=window, stride=stride)
+    ends = starts + window
+    margin = 1e-9
+
+    # reference from the tone alone
+    before = (starts >= reference[0] - margin) & (ends <= reference[1] + margin)
+    if not np.any(before) or np.mean(amplitudes[before]) <= 0:
+        raise MeasurementError("no reference window")
+    level = np.mean(amplitudes[before])
+    readings = 20 * np.log10(np.maximum(amplitudes, 1e-30) / level)
+
+    # rise over windows wholly inside the stress tone
+    during = (starts >= t_on - margin) & (ends <= t_off + margin)
+    if not np.any(during):
+        raise MeasurementError("no window inside the stress tone")
+    rise = float(np.max(readings[during]))
+
+    # recovery: end of the window after the last one outside the band
+    after = np.flatnonzero(ends >= t_off - margin)
+    outside = [index for index in after if abs(readings[index]) > tolerance_db]
+    if not outside:
+        settled_end = ends[after[0]]
+    elif outside[-1] == len(readings) - 1:
+        return rise, (ends[-1] - t_off) / period, False
+    else:
+        settled_end = ends[outside[-1] + 1]
+    return rise, max(0.0, (settled_end - t_off) / period), True
+
+
+# Distortion
+
+def thd(time, value, frequency, harmonics=9):
+    """Total harmonic distortion of a record holding whole periods."""
+    frequencies = [frequency * k for k in range(1, harmonics + 1)]
+    amplitudes = fit_tones(time, value, frequencies)
+    if amplitudes[0] <= 0:
+        raise MeasurementError("no fundamental")
+    return math.sqrt(sum(a * a for a in amplitudes[1:])) / amplitudes[0]
+
+
+def amplitude_at_thd(thd_of, low, high, target=0.01, resolution=0.5, steps=6):
+    """Smallest amplitude in [low, high] where thd_of crosses target, by bisection.
+
+    A coarse sweep from low to high finds the first bracket, then bisection
+    narrows it to the resolution. Returns (amplitude, sweep), where sweep lists
+    every (amplitude, thd) evaluated. An amplitude of high with nothing over the
+    target means the crossing lies above the range.
+    """
+    if not 0 < low < high:
+        raise MeasurementError("bad search range")
+    sweep = []
+
+    def evaluate(amplitude):
+        distortion = thd_of(amplitude)
+        if not math.isfinite(distortion) or distortion < 0:
+            raise MeasurementError(f"THD at {amplitude} is {distortion}")
+        sweep.append((amplitude, distortion))
+        return distortion
+
+    grid = list(np.geomspace(low, high, steps))
+    if evaluate(grid[0]) >= target:
+        return grid[0], sweep
+    below = grid[0]
+    for amplitude in grid[1:]:
+        if evaluate(amplitude) >= target:
+            above = amplitude
+            break
+        below = amplitude
+    else:
+        return high, sweep
+    while above - below > resolution:
+        middle = 0.5 * (below + above)
+        if evaluate(middle) >= target:
+            above = middle
+        else:
+            below = middle
+    return 0.5 * (below + above), sweep
+
+
+# Small-signal figures
+
+def bandpass_figures(frequency, response):
+    """Centre frequency, Q and peak gain in dB of a sampled bandpass response."""
+    frequency = np.asarray(frequency, float)
+    magnitude = np.abs(np.asarray(response))
+    if frequency.size < 5 or np.any(np.diff(frequency) <= 0):
+        raise MeasurementError("frequency axis is not strictly rising")
+    peak = int(np.argmax(magnitude))
+    if peak == 0 or peak == magnitude.size - 1:
+        raise MeasurementError("peak at the edge of the sweep")
+
+    # refine the peak on a parabola in dB against log frequency
+    x = np.log10(frequency[peak - 1:peak + 2])
+    y = 20 * np.log10(magnitude[peak - 1:peak + 2])
+    a, b, c = np.polyfit(x - x[1], y, 2)
+    offset = -b / (2 * a) if a < 0 else 0.0
+    offset = min(max(offset, x[0] - x[1]), x[2] - x[1])
+    f0 = 10 ** (x[1] + offset)
+    peak_db = c - b * b / (4 * a) if a < 0 else y[1]
+
+    # half-power edges on log frequency
+    level = peak_db - 20 * math.log10(math.sqrt(2))
+    decibels = 20 * np.log10(np.maximum(magnitude, 1e-30))
+    low_side = np.flatnonzero(decibels[:peak] < level)
+    high_side = np.flatnonzero(decibels[peak:] < level)
+    if low_side.size == 0 or high_side.size == 0:
+        raise MeasurementError("sweep does not reach both half-power edges")
+    i = low_side[-1]
+    j = peak + high_side[0]
+    logf = np.log10(frequency)
+    f_low = 10 ** np.interp(level, [decibels[i], decibels[i + 1]], [logf[i], logf[i + 1]])
+    f_high = 10 ** np.interp(level, [decibels[j], decibels[j - 1]], [logf[j], logf[j - 1]])
+    return f0, f0 / (f_high - f_low), peak_db
+
+
+def integrate_psd(frequency, density, f_low, f_high):
+    """RMS value of a power spectral density (V^2/Hz) between two frequencies.
+
+    Each interval is integrated exactly as a power law, which is exact for a flat
+    and for a 1/f spectrum.
+    """
+    frequency = np.asarray(frequency, float)
+    density = np.asarray(density, float)
+    if frequency.size < 2 or np.any(np.diff(frequency) <= 0):
+        raise MeasurementError("frequency axis is not strictly rising")
+    if np.any(density < 0) or not np.all(np.isfinite(density)):
+        raise MeasurementError("density is negative or not finite")
+    if f_low < frequency[0] * (1 - 1e-9) or f_high > frequency[-1] * (1 + 1e-9):
+        raise MeasurementError("band lies outside the sweep")
+    total = 0.0
+    for k in range(frequency.size - 1):
+        a, b = max(frequency[k], f_low), min(frequency[k + 1], f_high)
+        if b <= a:
+            continue
+        d0, d1 = density[k], density[k + 1]
+        if d0 <= 0 or d1 <= 0:
+            slope_total = 0.5 * (d0 + d1) * (b - a)
+        else:
+            exponent = math.log(d1 / d0) / math.log(frequency[k + 1] / frequency[k])
+            scale = d0 / frequency[k] ** exponent
+            if abs(exponent + 1) < 1e-9:
+                slope_total = scale * math.log(b / a)
+            else:
+                slope_total = scale * (b ** (exponent + 1) - a ** (exponent + 1)) / (exponent + 1)
+        total += slope_total
+    return math.sqrt(total)
+
+
+def noise_shares(vectors, f_low, f_high):
+    """Integrated output noise of each device, from ngspice's per-device spectra.
+
+    Takes the (name, density) pairs of a noise1 plot saved with one point per
+    summary. A device's total is the onoise_ vector whose name no longer name
+    extends. Returns {device: rms volts}, largest first.
+    """
+    frequency = dict(vectors).get("frequency")
+    if frequency is None:
+        raise MeasurementError("no frequency vector")
+    names = [name for name, _ in vectors if name.startswith("onoise_") and name != "onoise_spectrum"]
+    totals = [name for name in names
+              if not any(name != other and name.startswith(other) and name[len(other)] in "_ "
+                         for other in names)]
+    if not totals:
+        raise MeasurementError("no per-device noise vectors")
+    density = dict(vectors)
+    shares = {name[len("onoise_"):]: integrate_psd(frequency, density[name] ** 2, f_low, f_high)
+              for name in totals}
+    return dict(sorted(shares.items(), key=lambda item: -item[1]))
+
+
+def phase_margin(frequency, loop_gain):
+    """Phase margin in degrees and unity-gain frequency of a loop gain T.
+
+    T is the returned signal over the injected one, positive at low frequency
+    for negative feedback, so the margin is 180 degrees plus the phase of T at
+    the first frequency where |T| falls to one.
+    """
+    frequency = np.asarray(frequency, float)
+    loop_gain = np.asarray(loop_gain, complex)
+    magnitude = np.abs(loop_gain)
+    if magnitude[0] <= 1:
+        raise MeasurementError("loop gain is below one at the start of the sweep")
+    if abs(np.angle(loop_gain[0], deg=True)) > 90:
+        raise MeasurementError("loop gain is not positive at low frequency")
+    crossing = np.flatnonzero(magnitude <= 1)
+    if crossing.size == 0:
+        raise MeasurementError("loop gain never falls to one")
+    k = crossing[0]
+    phase = np.degrees(np.unwrap(np.angle(loop_gain[:k + 1])))
+    logf = np.log10(frequency[k - 1:k + 1])
+    logm = np.log10(magnitude[k - 1:k + 1])
+    share = (0 - logm[0]) / (logm[1] - logm[0])
+    unity = 10 ** (logf[0] + share * (logf[1] - logf[0]))
+    phase_at_unity = phase[k - 1] + share * (phase[k] - phase[k - 1])
+    return 180.0 + phase_at_unity, unity
+
+
+# Trim and dynamic range
+
+def choose_code(codes, centres, target=1000.0):
+    """The trim code whose centre frequency lies nearest the target (lower code on a tie)."""
+    if len(codes) == 0 or len(codes) != len(centres):
+        raise MeasurementError("codes and centre frequencies do not pair up")
+    if not all(math.isfinite(f) and f > 0 for f in centres):
+        raise MeasurementError("a centre frequency is missing")
+    pairs = sorted(zip(codes, centres))
+    return min(pairs, key=lambda pair: (abs(pair[1] - target), pair[0]))[0]
+
+
+def dynamic_range_db(amplitude_peak_mv, input_noise_uv):
+    """RMS input at 1% THD over the rms input-referred noise, in dB."""
+    if amplitude_peak_mv <= 0 or input_noise_uv <= 0:
+        raise MeasurementError("amplitude and noise must be positive")
+    return 20 * math.log10(amplitude_peak_mv / math.sqrt(2) * 1e3 / input_noise_uv)

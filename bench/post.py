@@ -1,0 +1,91 @@
+"""TARQ bench figures"""
+
+import os
+import pathlib
+import sys
+
+import numpy as np
+
+import measure
+
+BAND = (100.0, 10e3)
+
+
+def folder():
+    return pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
+
+
+def show(name, value, digits=5):
+    print(f"{name} = {value:.{digits}g}")
+
+
+def ac():
+    table = measure.read_table(folder() / "ac.txt", ["h"])
+    f0, q, peak_db = measure.bandpass_figures(table["scale"], table["h"])
+    show("f0_hz", f0)
+    show("q", q)
+    show("peak_gain_db", peak_db)
+
+
+def noise():
+    table = measure.read_table(folder() / "ac.txt", ["h"])
+    _, _, peak_db = measure.bandpass_figures(table["scale"], table["h"])
+    vectors = measure.read_raw(folder() / "noise.raw")
+    spectra = dict(vectors)
+    out = measure.integrate_psd(spectra["frequency"], spectra["onoise_spectrum"] ** 2, *BAND)
+    shares = measure.noise_shares(vectors, *BAND)
+
+    # sum the devices by block
+    blocks = {}
+    for device, rms in shares.items():
+        parts = device.split(".")
+        block = ".".join(parts[1:3]) if len(parts) > 3 else parts[0]
+        blocks[block] = blocks.get(block, 0.0) + rms ** 2
+    print("output noise power share by block, 100 Hz to 10 kHz")
+    for block, power in sorted(blocks.items(), key=lambda item: -item[1]):
+        print(f"  {block:30s} {100 * power / out ** 2:6.1f} %")
+    print("largest devices")
+    for device, rms in list(shares.items())[:12]:
+        print(f"  {device:50s} {rms * 1e6:8.2f} uV  {100 * rms ** 2 / out ** 2:6.1f} %")
+
+    show("out_uv", out * 1e6)
+    show("peak_gain_db", peak_db)
+    show("in_uv", out * 1e6 / 10 ** (peak_db / 20))
+
+
+def stress():
+    table = measure.read_table(folder() / "stress.txt", ["y"])
+    time, value = measure.resample(table["scale"], table["y"], 1e-5)
+    rise, recovery, recovered = measure.stress_figures(time, value)
+    if not recovered:
+        print("the 1 kHz component is still outside 1 dB at the end of the record")
+    show("rise_db", rise)
+    show("recovery_cycles", recovery)
+
+
+def func():
+    table = measure.read_table(folder() / "func.txt", ["y", "x"])
+    time, output = measure.resample(table["scale"], table["y"], 1e-5)
+    _, source = measure.resample(table["scale"], table["x"], 1e-5)
+    last = time >= time[-1] - 10e-3
+    gain = measure.fit_tones(time[last], output[last], [1e3])[0]
+    drive = measure.fit_tones(time[last], source[last], [1e3])[0]
+    show("tone_gain_db", 20 * np.log10(gain / drive))
+
+
+def stab():
+    for name, figure in (("vsg", "vsg_pm_deg"), ("buf", "out_pm_deg")):
+        table = measure.read_table(folder() / f"stab_{name}.txt", ["t"])
+        margin, unity = measure.phase_margin(table["scale"], table["t"])
+        print(f"{name} follower unity-gain frequency {unity:.4g} Hz, DC loop gain {abs(table['t'][0]):.4g}")
+        show(figure, margin)
+
+
+if __name__ == "__main__":
+    benches = {"ac": ac, "noise": noise, "stress": stress, "func": func, "stab": stab}
+    if len(sys.argv) != 2 or sys.argv[1] not in benches:
+        sys.exit(f"usage: post.py {{{','.join(benches)}}}")
+    try:
+        benches[sys.argv[1]]()
+    except measure.MeasurementError as error:
+        sys.exit(f"post {sys.argv[1]}: {error}")

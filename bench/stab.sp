@@ -1,0 +1,35 @@
+TARQ follower loop gains
+.include $ROOT/bench/fixture.sp
+.param code=8
+Vdd vdd 0 {vdd}
+Vsrc src vsg 0
+
+* top level with both follower loops opened at fb
+* The break sources carry no DC, so the operating point is the closed loop's.
+XBIAS vdd 0 iptat trim3 trim2 trim1 trim0 tarq_bias
+XVSG vdd 0 iptat vsg fbvsg tarq_vsg
+XCORE vdd 0 iptat vin vsg v1 v2 tarq_core
+XBUF vdd 0 iptat v1 fbbuf vout tarq_buf
+cw_vbp iptat 0 20f
+cw_vsg vsg 0 20f
+Vbreakvsg fbvsg vsg dc 0 ac 0
+Vbreakbuf fbbuf vout dc 0 ac 0
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+* open the signal-ground loop
+alter @Vbreakvsg[acmag] = 1
+ac dec 40 1 100meg
+let t = -v(vsg) / v(fbvsg)
+wrdata stab_vsg.txt t
+
+* open the output loop
+alter @Vbreakvsg[acmag] = 0
+alter @Vbreakbuf[acmag] = 1
+ac dec 40 1 100meg
+let t = -v(vout) / v(fbbuf)
+wrdata stab_buf.txt t
+.endc
+.end

@@ -1,0 +1,46 @@
+* TARQ filter core
+
+.subckt tarq_core vdd vss vbp vin vsg v1 v2
+
+* drive v1 from the input
+XG1 vdd vss vin vsg v1 s1p s1n tarq_gm
+
+* damp v1
+XG4 vdd vss vsg v1 v1 s4p s4n tarq_gm
+
+* feed v2 back to v1
+XG3 vdd vss vsg v2 v1 s3p s3n tarq_gm
+
+* integrate v1 onto v2
+XG2 vdd vss v1 vsg v2 s2p s2n tarq_gm
+
+* bias the pairs
+XTAILS vdd vbp s1p s1n s2p s2n s3p s3n s4p s4n tarq_tails
+
+* hold v1 on C1
+* Eight units of 30u x 27.7u make 10.0 pF each side.
+XC1a v1 vsg cap_cmim w=30u l=27.7u
+XC1b v1 vsg cap_cmim w=30u l=27.7u
+XC1c v1 vsg cap_cmim w=30u l=27.7u
+XC1d v1 vsg cap_cmim w=30u l=27.7u
+XC1e v1 vsg cap_cmim w=30u l=27.7u
+XC1f v1 vsg cap_cmim w=30u l=27.7u
+XC1g v1 vsg cap_cmim w=30u l=27.7u
+XC1h v1 vsg cap_cmim w=30u l=27.7u
+
+* hold v2 on C2
+XC2a v2 vsg cap_cmim w=30u l=27.7u
+XC2b v2 vsg cap_cmim w=30u l=27.7u
+XC2c v2 vsg cap_cmim w=30u l=27.7u
+XC2d v2 vsg cap_cmim w=30u l=27.7u
+XC2e v2 vsg cap_cmim w=30u l=27.7u
+XC2f v2 vsg cap_cmim w=30u l=27.7u
+XC2g v2 vsg cap_cmim w=30u l=27.7u
+XC2h v2 vsg cap_cmim w=30u l=27.7u
+
+* load the wiring
+* Plain capacitors stand for the wiring of v1 and v2 until the block is drawn.
+cw_v1 v1 vss 5f
+cw_v2 v2 vss 5f
+
+.ends tarq_core

@@ -1,0 +1,109 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it.
+They worked concrete cases through it by reading and hand calculation, and no
+circuit was simulated for the review. Each finding below was fixed in the plan
+before the circuits were drawn up, and the last column names the run that now
+covers it. A second reading of the plan and the specification added the cases
+S1 and S2, and the change of the trim switch made during design was reviewed
+the same way (T1).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A one-cycle DFT reads a stress rise of 1.3 dB to 2.3 dB from a filter
+       whose true 1 kHz component cannot change, because windows straddle the
+       burst onset and the 105 Hz tone leaks into the 1 kHz bin.
+     - major
+     - A least-squares fit of a constant, 1 kHz and 105 Hz over a 2 ms window,
+       stepped by 0.1 ms. Both tones start at a rising zero crossing, the
+       burst lasts four cycles, the reference is taken from 5 ms to 10 ms and
+       the rise over windows wholly inside the burst.
+     - Detector tests in ``tests/test_measure.py`` (tone beside 105 Hz within
+       0.05 dB, linear bandpass rise under 0.1 dB and recovery under 2.5
+       cycles, a step followed within 2 ms) and the stress bench.
+   * - R2
+     - Reference-side legs give f0 proportional to 1/(1 + a(15 - code)), so a
+       span of +-20 % needs steps of 4 %. The polarity of a bit was not stated.
+     - major
+     - A set bit removes its group. With a near 0.028 the span is about +19 %
+       and -15 % about code 8 in steps of 2.0 % to 2.8 %.
+     - The trim bench prints f0 at all 16 codes with the span and the largest
+       step, at every corner, and row f0_trimmed.
+   * - R3
+     - Mirror ratios sized for an assumed kappa of 0.75 put code 8 near
+       1.17 kHz at tt, because the kit's kappa is nearer 0.88.
+     - major
+     - The tail unit is sized from G measured in a DC sweep of tarq_gm at tt
+       (kappa came out at 0.88).
+     - The ac bench's f0_hz at code 8 and the function rows.
+   * - R4
+     - A model holding 10 pF misses f0 by 10 % at the capacitor corners.
+     - major
+     - The model bench measures the capacitance of v1 and v2 at its corner.
+     - Model bench (not built yet, listed as pending).
+   * - R5
+     - ngspice's integrated input noise divides the flat follower noise by
+       the stopband gain and reads the dynamic range 15 dB low.
+     - minor
+     - in_uv is out_uv over the peak gain of the same run, and the dynamic
+       range is the rms input at 1 % THD over in_uv.
+     - The noise and dr benches, and the dynamic range test with a known gain.
+   * - R6
+     - The noise budget used an excess factor of 6 and left out flicker noise,
+       which does not fall with C.
+     - minor
+     - C stays at 10 pF, area floors of 20 um2 for pairs, tails and follower
+       inputs and 10 um2 for mirrors, and the noise bench prints each
+       device's share.
+     - The noise bench at every corner.
+   * - R7
+     - The leakage ratio needs currents inside one cell, which the sign-off
+       tool renumbers, so the row could not run.
+     - minor
+     - The switch and the unit leg are cells of their own, and the leak bench
+       holds them on a real vbp with 0 V sources in series.
+     - The leak bench at 70 C at every corner.
+   * - R8
+     - At the centre v1 equals vin, so the filter reaches 1 % THD well above
+       the transconductor's 60 mV. A search bracketed near 60 mV never finds
+       the crossing.
+     - minor
+     - A coarse sweep from 20 mV to 300 mV at the filter's own centre, then
+       bisection in the first bracket, with every point printed.
+     - The thd bench at every corner, and the search tests.
+   * - S1
+     - The plan had no configuration of kind analog, so a core drawn with a
+       swapped diffusor gate or with coupling that moves Q to 2.4 would pass
+       every row on the schematic.
+     - major
+     - The core gets its own configuration of kind analog (DRC, LVS and
+       extraction) when it is drawn, and the tarq benches then simulate its
+       extracted netlist. Until then the pending list says that every binding
+       row is judged on the schematic.
+     - Not built yet, listed as pending.
+   * - S2
+     - The leak bench held one unit leg, but the bit 3 group has eight, so a
+       leg that passes alone can fail as a group.
+     - major
+     - The leak bench holds a whole off bit 3 group (eight legs and its
+       switch) against one on LSB leg.
+     - The leak bench.
+   * - T1
+     - With the legs switched at their gates, a leg whose gate is at vdd still
+       carries 2.6 % of its on current at ff and 70 C, because vbp sits only
+       0.13 V below vdd there. The off bit 3 group then leaks 0.27 of an LSB
+       leg.
+     - major
+     - Each group is switched in its drains by a thick-oxide PMOS
+       (sg13_hv_pmos) gated by its trim pin. An off group's legs then carry
+       no current into vbp, and the thick oxide has no gate tunnelling.
+     - The leak bench.

@@ -1,0 +1,248 @@
+"""Measurement code tests"""
+
+import math
+import pathlib
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "bench"))
+import measure  # noqa: E402
+
+CASES = pathlib.Path(__file__).resolve().parent / "cases"
+STEP = 1e-5
+
+
+def tone(time, amplitude, frequency, start=0.0):
+    return amplitude * np.sin(2 * math.pi * frequency * (time - start))
+
+
+def bandpass(signal, f0=1e3, q=2.0, gain=1.0, rate=1 / STEP):
+    """Bilinear-transform biquad of (w0/Q) s / (s^2 + (w0/Q) s + w0^2)."""
+    w0 = 2 * rate * math.tan(math.pi * f0 / rate)
+    k = 2 * rate
+    b0 = gain * w0 / q * k
+    a0 = k * k + w0 / q * k + w0 * w0
+    a1 = 2 * w0 * w0 - 2 * k * k
+    a2 = k * k - w0 / q * k + w0 * w0
+    out = np.zeros_like(signal)
+    x1 = x2 = y1 = y2 = 0.0
+    for n, x in enumerate(signal):
+        y = (b0 * x - b0 * x2 - a1 * y1 - a2 * y2) / a0
+        out[n] = y
+        x2, x1, y2, y1 = x1, x, y1, y
+    return out
+
+
+def stress_input(time, t_on=10e-3, t_off=48.10e-3):
+    burst = np.where((time >= t_on) & (time <= t_off), tone(time, 0.4, 105.0, t_on), 0.0)
+    return tone(time, 0.05, 1e3) + burst
+
+
+def envelope_record(time, envelope):
+    return envelope * tone(time, 0.05, 1e3)
+
+
+# Reading ngspice tables
+
+def test_read_table_real_and_complex():
+    table = measure.read_table(CASES / "wrdata_ac.txt", ["v(b)", "v(a)"])
+    assert table["scale"][0] == pytest.approx(100.0)
+    assert table["v(b)"][0] == pytest.approx(0.7169568 - 0.45047724j)
+    assert table["v(a)"][1] == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("name", ["wrdata_garbled.txt", "wrdata_short.txt", "missing.txt"])
+def test_read_table_refuses_bad_files(name):
+    with pytest.raises(measure.MeasurementError):
+        measure.read_table(CASES / name, ["v(b)"])
+
+
+def test_read_table_refuses_missing_column():
+    with pytest.raises(measure.MeasurementError):
+        measure.read_table(CASES / "wrdata_ac.txt", ["v(out)"])
+
+
+def test_resample_refuses_unordered_time():
+    with pytest.raises(measure.MeasurementError):
+        measure.resample([0.0, 2e-6, 1e-6], [0.0, 1.0, 2.0], 1e-6)
+
+
+# Tone tracking
+
+def test_tone_beside_105_hz_reads_true():
+    time = np.arange(0, 20e-3, STEP)
+    record = tone(time, 0.05, 1e3) + tone(time, 0.02, 105.0, 3e-3)
+    _, amplitudes = measure.track_tone(time, record)
+    assert np.max(np.abs(20 * np.log10(amplitudes / 0.05))) < 0.05
+
+
+def test_amplitude_step_followed_within_2_ms():
+    time = np.arange(0, 30e-3, STEP)
+    record = envelope_record(time, np.where(time < 20e-3, 1.0, 2.0))
+    starts, amplitudes = measure.track_tone(time, record)
+    after = np.flatnonzero(starts >= 20e-3 - 1e-9)[0]
+    assert 20 * math.log10(amplitudes[after] / 0.1) == pytest.approx(0, abs=0.05)
+    straddling = np.flatnonzero(starts >= 19e-3 - 1e-9)[0]
+    assert 0.05 * 1.2 < amplitudes[straddling] < 0.1 * 0.9
+
+
+# Stress figures
+
+def test_linear_bandpass_reads_no_rise():
+    time = np.arange(0, 58.1e-3 + STEP / 2, STEP)
+    output = bandpass(stress_input(time))
+    rise, recovery, recovered = measure.stress_figures(time, output)
+    assert recovered
+    assert rise < 0.1
+    assert recovery < 2.5
+
+
+def test_known_rise_and_recovery():
+    time = np.arange(0, 58.1e-3 + STEP / 2, STEP)
+    envelope = np.where((time >= 10e-3) & (time < 48.10e-3 + 3e-3), 10 ** (3 / 20), 1.0)
+    rise, recovery, recovered = measure.stress_figures(time, envelope_record(time, envelope))
+    assert rise == pytest.approx(3.0, abs=0.05)
+    assert recovered
+    assert 4.2 < recovery < 4.7
+
+
+def test_dip_is_no_rise():
+    time = np.arange(0, 58.1e-3 + STEP / 2, STEP)
+    envelope = np.where((time >= 10e-3) & (time < 48.10e-3), 10 ** (-3 / 20), 1.0)
+    rise, _, _ = measure.stress_figures(time, envelope_record(time, envelope))
+    assert rise < 0.05
+
+
+@pytest.mark.parametrize("first, second", [(2.0, 4.0), (4.0, 2.0)])
+def test_rise_takes_the_larger_bump(first, second):
+    time = np.arange(0, 58.1e-3 + STEP / 2, STEP)
+    envelope = np.ones_like(time)
+    envelope[(time >= 15e-3) & (time < 20e-3)] = 10 ** (first / 20)
+    envelope[(time >= 30e-3) & (time < 35e-3)] = 10 ** (second / 20)
+    rise, _, _ = measure.stress_figures(time, envelope_record(time, envelope))
+    assert rise == pytest.approx(4.0, abs=0.05)
+
+
+def test_unsettled_record_is_not_recovered():
+    time = np.arange(0, 58.1e-3 + STEP / 2, STEP)
+    envelope = np.where(time >= 10e-3, 2.0, 1.0)
+    _, recovery, recovered = measure.stress_figures(time, envelope_record(time, envelope))
+    assert not recovered
+    assert recovery == pytest.approx(10.0, abs=0.01)
+
+
+def test_short_record_fails():
+    time = np.arange(0, 30e-3, STEP)
+    with pytest.raises(measure.MeasurementError):
+        measure.stress_figures(time, tone(time, 0.05, 1e3))
+
+
+# Distortion
+
+def test_thd_known_harmonics():
+    time = np.arange(0, 10e-3, STEP)
+    record = tone(time, 0.1, 1e3) + tone(time, 0.001, 3e3) + 0.3
+    assert measure.thd(time, record, 1e3) == pytest.approx(0.01, rel=1e-4)
+    record = tone(time, 0.001, 1e3) + tone(time, 0.1, 3e3)
+    assert measure.thd(time, record, 1e3) == pytest.approx(100, rel=1e-4)
+
+
+def test_search_finds_the_crossing():
+    amplitude, sweep = measure.amplitude_at_thd(lambda a: 0.01 * (a / 100) ** 2, 20, 300)
+    assert amplitude == pytest.approx(100, abs=0.5)
+    assert sweep[0][0] == pytest.approx(20)
+
+
+def test_search_takes_the_first_crossing_of_a_hump():
+    def hump(a):
+        return 0.02 if 60 <= a <= 90 else 0.001 * a / 100
+    amplitude, _ = measure.amplitude_at_thd(hump, 20, 300, steps=12)
+    assert 55 < amplitude <= 60.5
+
+
+def test_search_edges():
+    assert measure.amplitude_at_thd(lambda a: 0.001, 20, 300)[0] == 300
+    assert measure.amplitude_at_thd(lambda a: 0.05, 20, 300)[0] == 20
+    with pytest.raises(measure.MeasurementError):
+        measure.amplitude_at_thd(lambda a: float("nan"), 20, 300)
+
+
+# Small-signal figures
+
+def analytic_bandpass(frequency, f0, q, gain):
+    s = 2j * math.pi * frequency
+    w0 = 2 * math.pi * f0
+    return gain * (w0 / q) * s / (s * s + (w0 / q) * s + w0 * w0)
+
+
+@pytest.mark.parametrize("f0, q, gain", [(1000.0, 2.0, 1.0), (800.0, 4.0, 0.5)])
+def test_bandpass_figures(f0, q, gain):
+    frequency = np.geomspace(100, 10e3, 401)
+    centre, quality, peak_db = measure.bandpass_figures(frequency, analytic_bandpass(frequency, f0, q, gain))
+    assert centre == pytest.approx(f0, rel=2e-3)
+    assert quality == pytest.approx(q, rel=5e-3)
+    assert peak_db == pytest.approx(20 * math.log10(gain), abs=0.01)
+
+
+def test_bandpass_peak_at_edge_fails():
+    frequency = np.geomspace(100, 500, 101)
+    with pytest.raises(measure.MeasurementError):
+        measure.bandpass_figures(frequency, analytic_bandpass(frequency, 1000, 2, 1))
+
+
+def test_integrate_white_and_flicker():
+    frequency = np.geomspace(10, 100e3, 101)
+    white = measure.integrate_psd(frequency, np.full(frequency.size, 1e-12), 100, 10e3)
+    assert white == pytest.approx(math.sqrt(9900e-12), rel=1e-9)
+    flicker = measure.integrate_psd(frequency, 1e-10 / frequency, 100, 10e3)
+    assert flicker == pytest.approx(math.sqrt(1e-10 * math.log(100)), rel=1e-6)
+
+
+def test_integrate_refuses_bad_input():
+    frequency = np.geomspace(10, 100e3, 11)
+    with pytest.raises(measure.MeasurementError):
+        measure.integrate_psd(frequency, -np.ones(11), 100, 10e3)
+    with pytest.raises(measure.MeasurementError):
+        measure.integrate_psd(frequency, np.ones(11), 1, 10e3)
+
+
+def two_pole_loop(frequency, first, second, unity):
+    def shape(f):
+        return (1 + 1j * f / first) * (1 + 1j * f / second)
+    return abs(shape(unity)) / shape(frequency)
+
+
+def test_phase_margin_known_answer():
+    frequency = np.geomspace(1, 1e6, 601)
+    margin, unity = measure.phase_margin(frequency, two_pole_loop(frequency, 10, 1e3, 1e3))
+    expected = 180 - math.degrees(math.atan(100)) - 45
+    assert margin == pytest.approx(expected, abs=0.3)
+    assert unity == pytest.approx(1e3, rel=0.01)
+
+
+def test_phase_margin_refuses_inverted_loop():
+    frequency = np.geomspace(1, 1e6, 601)
+    with pytest.raises(measure.MeasurementError):
+        measure.phase_margin(frequency, -two_pole_loop(frequency, 10, 1e3, 1e3))
+
+
+# Trim and dynamic range
+
+@pytest.mark.parametrize("centres", [[940.0, 985.0, 1020.0], [1020.0, 985.0, 940.0]])
+def test_choose_code_both_orders(centres):
+    codes = [7, 8, 9]
+    assert measure.choose_code(codes, centres) == codes[centres.index(985.0)]
+
+
+def test_choose_code_tie_and_gap():
+    assert measure.choose_code([9, 8], [1010.0, 990.0]) == 8
+    with pytest.raises(measure.MeasurementError):
+        measure.choose_code([8, 9], [990.0, float("nan")])
+
+
+def test_dynamic_range():
+    assert measure.dynamic_range_db(100.0, 70.71068) == pytest.approx(60.0, abs=1e-4)
+    with pytest.raises(measure.MeasurementError):
+        measure.dynamic_range_db(100.0, 0.0)
