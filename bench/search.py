@@ -38,7 +38,7 @@ def simulate(deck, tag, params=None, temp=None, vdd=None):
     if vdd is not None:
         header = re.sub(r"(?m)^\.param vdd=.*$", f".param vdd={vdd}", header)
 
-    lines = (ROOT / "bench" / deck).read_text().replace("$ROOT", str(ROOT)).splitlines()
+    lines = (ROOT / "bench" / deck).read_text().splitlines()
     for name, value in (params or {}).items():
         pattern = re.compile(rf"^\.param {name}=\S+$")
         hits = [k for k, line in enumerate(lines) if pattern.match(line)]
@@ -50,10 +50,13 @@ def simulate(deck, tag, params=None, temp=None, vdd=None):
     folder.mkdir(parents=True, exist_ok=True)
     text = "\n".join([lines[0], header, f".include {netlist}"] + lines[1:]) + "\n"
     (folder / "run.sp").write_text(text)
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
+                            env=dict(os.environ, ROOT=str(ROOT)))
     log = result.stdout + result.stderr
     (folder / "run.log").write_text(log)
-    failed = re.search(r"(?im)^(error|.*simulation interrupted|.*timestep too small|.*no such)", log)
+    # a DC solution that fell back to a transient one can rest in a false state
+    failed = re.search(r"(?im)^(error|.*simulation interrupted|.*timestep too small|.*no such"
+                       r"|note: transient op started)", log)
     if result.returncode != 0 or failed:
         raise SimulationError(f"{tag}: ngspice failed, see {folder / 'run.log'}")
     return folder

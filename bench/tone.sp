@@ -1,7 +1,8 @@
 TARQ tone at the centre
 .include $ROOT/bench/fixture.sp
 .param code=8
-.param amp=20m freq=1k
+.param amp=20m
+.param freq=1k
 Xdut vdd 0 vin vout vsg iptat trim3 trim2 trim1 trim0 tarq
 Vdd vdd 0 {vdd}
 Vsrc src vsg SIN(0 {amp} {freq})
