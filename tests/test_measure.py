@@ -246,3 +246,22 @@ def test_dynamic_range():
     assert measure.dynamic_range_db(100.0, 70.71068) == pytest.approx(60.0, abs=1e-4)
     with pytest.raises(measure.MeasurementError):
         measure.dynamic_range_db(100.0, 0.0)
+
+
+# Noise spectra and shares
+
+def test_noise_shares_add_up_to_the_total():
+    vectors = measure.read_raw(CASES / "noise_small.raw")
+    spectra = dict(vectors)
+    total = measure.integrate_psd(spectra["frequency"], spectra["onoise_spectrum"] ** 2, 100, 10e3)
+    # ngspice's own integral of the same run is 5.309945 uV
+    assert total == pytest.approx(5.309945e-6, rel=2e-3)
+    shares = measure.noise_shares(vectors, 100, 10e3)
+    assert list(shares) == ["n.xr1.nr1", "n.xm1.nsg13_lv_pmos"]
+    assert math.sqrt(sum(rms ** 2 for rms in shares.values())) == pytest.approx(total, rel=1e-3)
+
+
+@pytest.mark.parametrize("name", ["noise_garbled.raw", "noise_truncated.raw", "missing.raw"])
+def test_read_raw_refuses_bad_files(name):
+    with pytest.raises(measure.MeasurementError):
+        measure.read_raw(CASES / name)
