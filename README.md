@@ -34,7 +34,28 @@ fast_hot, and Q includes 20 fixed-seed mismatch samples at each corner.
 
 | Row | Limit | tt | Worst | Status |
 |---|---|---|---|---|
-| f0_trimmed (Hz) | 950 to 1050 | RESULT | RESULT | RESULT |
+| f0_trimmed (Hz) | 950 to 1050 | 999 (code 8) | 982 (slow_cold, code 12) | met |
+| q | 1.7 to 2.3 | 1.96 | 1.83 (slow_cold, mismatch) | met |
+| peak_gain (dB) | -1.5 to 1.5 | -0.03 | -0.07 (slow_cold) | met |
+| noise (uV rms) | at most 200 | 122 | 136 (fast_hot) | met |
+| thd_amplitude (mV peak) | at least 20 | 74.8 | 42.3 (fast_hot) | met |
+| stress_rise (dB) | at most 1 | -5.8 | -5.0 (slow_cold) | met |
+| stress_recovery (cycles) | at most 5 | 1.8 | 1.8 (tt) | met |
+| supply_current (nA) | at most 100 | 60.0 | tt only | met |
+| trim_leakage at 70 °C | at most 0.1 | 0.0058 | 0.0146 (fast_hot) | met |
+| function_typical (dB) | -1.5 to 1.5 | -0.03 | tt only | met |
+| function (dB) | -3 to 3 | -0.03 | -0.90 (fast_hot) | met |
+| vsg_stability (deg) | at least 60 | 86.1 | 86.1 (tt) | met |
+| buffer_stability (deg) | at least 60 | 84.7 | 84.7 (tt) | met |
+| model_agreement (%) | -3 to 3 | | | pending, the model is not built |
+| noise_stretch (uV rms, stretch) | at most 120 | 122 | tt only | missed |
+| dynamic_range (dB, stretch) | at least 40 | 52.7 | tt only | met |
+
+A negative stress rise means that the 1 kHz output component falls while the
+105 Hz burst saturates G1, so the filter stays damped under an input far beyond
+its linear range. The trimmed centre is read with the code chosen at 27 °C and
+1.2 V for the corner's process and passives, then held at the corner's supply
+and temperature.
 
 Rows that are not met, and parts of the specification that are not built yet,
 are listed in [signoff/pending](signoff/pending).
