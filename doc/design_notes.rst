@@ -2,14 +2,17 @@ Design notes
 ============
 
 Each entry is a design failure met while the channel was built, with its cause
-and the fix. Figures are from schematic simulations at the corner named.
+and the fix. Every figure is from a schematic simulation at the corner named.
+Figures marked (block) come from block testbenches that were run while the
+block was designed and are not kept in the project. The others come from the
+project's benches (bench/), run through ``signoff sim`` or ``make signoff``.
 
 Gate-switched trim legs leak at the fast corner
 -----------------------------------------------
 
 With each trim group turned off by pulling its leg gates to vdd, the leak bench
 read a ratio of 0.27 at ff, 1.32 V and 70 C, against a limit of 0.1 (0.053 at
-tt). At that corner vbp sits only 0.134 V below vdd, so a leg with zero gate
+tt, block). At that corner vbp sits only 0.134 V below vdd, so a leg with zero gate
 drive still carries about 2.6 % of its on current, and the eight legs of bit 3
 add up to 0.21 before the switch leaks at all. Changing the leg size does not
 help, because the ratio follows 8 exp(-Vsg / n UT) whatever the leg.
@@ -17,16 +20,16 @@ help, because the ratio follows 8 exp(-Vsg / n UT) whatever the leg.
 The groups are now switched in their drains. Each group's legs keep their gates
 on vbp, and one sg13_hv_pmos (w = 1 um, l = 1 um) joins their drains to vbp while
 the trim bit is low. The thick oxide has no gate tunnelling, which an lv switch
-with 1 V across its oxide showed at 48 pA (tt) to 122 pA (ff). The ratio is now
-0.015 at ff and 70 C. The switch is gated by the pin itself, so the plan's trim
+with 1 V across its oxide showed at 48 pA (tt) to 122 pA (ff, block). The leak
+bench now reads 0.015 at fast_hot and 70 C. The switch is gated by the pin itself, so the plan's trim
 inverters are no longer needed.
 
 Tail current below the width rule
 ---------------------------------
 
 A single 3.8 um tail finger carries about 21 % less than the 10 nA x W / 21.5 um
-that the 43 reference legs of 0.5 um suggest, because narrow and wide devices
-differ in threshold. The tail unit was therefore sized from the measured G and
+that the 43 reference legs of 0.5 um suggest (block), because narrow and wide
+devices differ in threshold. The tail unit was therefore sized from the measured G and
 the real 43-leg reference (w = 3.8 um gives 1.39 nA and 1 kHz at tt), not from
 the width ratio. The follower tails are drawn as 64 fingers of 0.5 um, which
 track the reference to 0.1 %.
@@ -36,18 +39,18 @@ Mirror output conductance in the followers
 
 A plain long-channel NMOS mirror (w = 2 um, l = 10 um) carried 23 % more current
 at the output's drain voltage than at the diode's, which gave the followers a
-6.6 mV offset and only 36 dB of loop gain. Each mirror side is now a
+6.6 mV offset and only 36 dB of loop gain (block). Each mirror side is now a
 self-cascode (a w = 10 um, l = 1 um device on a stack of three 0.7 um by 10 um
-devices), and the offset is 0.19 mV at tt.
+devices), and the offset is 0.19 mV at tt (block).
 
 Signal-ground follower without a dominant pole
 ----------------------------------------------
 
 Above about 160 Hz C1 and C2 look resistive from vsg, because they return to the
 high-impedance nodes v1 and v2. With the core as its only load, the vsg
-follower's loop gain stayed flat near 21 dB and never crossed unity. A 2 pF
-cap_cmim from vsg to vss now sets the dominant pole, and the phase margin is
-about 86 degrees at tt.
+follower's loop gain stayed flat near 21 dB and never crossed unity (block). A
+2 pF cap_cmim from vsg to vss now sets the dominant pole, and the stab bench
+reads a phase margin of 86 degrees at every corner.
 
 False operating point at trim code 11
 -------------------------------------
@@ -55,19 +58,20 @@ False operating point at trim code 11
 At code 11 the DC solution failed to converge in ngspice's default 100
 iterations, and ngspice fell back to a transient operating point that settled
 with vsg at 0.22 V and vbp at 1.12 V. The AC run that followed gave a response
-with no peak. A power-up transient at the same code lands in the right state
-(gain -0.28 dB at 1 kHz), so the state was the simulator's, not the circuit's.
+with no peak. A power-up transient at the same code (the func bench with
+the code changed, run by hand) lands in the right state (gain -0.28 dB at
+1 kHz), so the state was the simulator's, not the circuit's.
 Every simulation now runs with itl1 = 1000, and the trim and distortion
 searches fail when ngspice reports a transient operating point.
 
 Trimmed centre drifting out at the fast corner
 ----------------------------------------------
 
-With single-finger 3.8 um tails, the code chosen at ff, 27 C and 1.2 V (code 13,
-991 Hz) gave 1051 Hz once held at 70 C and 1.32 V, just over the 1050 Hz limit
+With single-finger 3.8 um tails, the trim bench in the first sign-off run chose
+code 13 at ff, 27 C and 1.2 V (991 Hz), and it gave 1051 Hz once held at 70 C and 1.32 V, just over the 1050 Hz limit
 of f0_trimmed. The tail-to-leg current ratio of devices of unlike width moves
 with temperature and process (0.80 of the width ratio at tt, 0.77 at fast_hot),
-so the drift came from the mirror, not from G. Each tail unit is now six
+(block), so the drift came from the mirror, not from G. Each tail unit is now six
 fingers of 0.5 um, the width of a reference leg, and the same code drifts by
 0.45 % between 27 C and fast_hot. The process spread of the untrimmed centre
 grew to +13 % at ff with bcs capacitors (code 2 chosen) and -10 % at ss with wcs

@@ -43,7 +43,7 @@ the same way (T1).
        1.17 kHz at tt, because the kit's kappa is nearer 0.88.
      - major
      - The tail unit is sized from G measured in a DC sweep of tarq_gm at tt
-       (kappa came out at 0.88).
+       (kappa came out at 0.88 in that block testbench, which is not kept).
      - The ac bench's f0_hz at code 8 and the function rows.
    * - R4
      - A model holding 10 pF misses f0 by 10 % at the capacitor corners.
