@@ -27,12 +27,18 @@ def ac():
     show("peak_gain_db", peak_db)
 
 
-def noise():
-    table = measure.read_table(folder() / "ac.txt", ["h"])
+def noise_figures(run):
+    """Output noise and peak gain of one noise bench run, and the input noise they give."""
+    table = measure.read_table(run / "ac.txt", ["h"])
     _, _, peak_db = measure.bandpass_figures(table["scale"], table["h"])
-    vectors = measure.read_raw(folder() / "noise.raw")
+    vectors = measure.read_raw(run / "noise.raw")
     spectra = dict(vectors)
     out = measure.integrate_psd(spectra["frequency"], spectra["onoise_spectrum"] ** 2, *BAND)
+    return out, peak_db, out * 1e6 / 10 ** (peak_db / 20), vectors
+
+
+def noise():
+    out, peak_db, in_uv, vectors = noise_figures(folder())
     shares = measure.noise_shares(vectors, *BAND)
 
     # sum the devices by block
@@ -50,7 +56,7 @@ def noise():
 
     show("out_uv", out * 1e6)
     show("peak_gain_db", peak_db)
-    show("in_uv", out * 1e6 / 10 ** (peak_db / 20))
+    show("in_uv", in_uv)
 
 
 def stress():

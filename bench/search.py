@@ -1,6 +1,5 @@
 """TARQ trim and distortion searches"""
 
-import math
 import os
 import pathlib
 import re
@@ -114,13 +113,7 @@ def thd():
 
 def dr():
     amplitude = distortion_search("dr")
-    folder = simulate("noise.sp", "noise")
-    os.environ["SIGNOFF_DIR"] = str(folder)
-    table = measure.read_table(folder / "ac.txt", ["h"])
-    _, _, peak_db = measure.bandpass_figures(table["scale"], table["h"])
-    spectra = dict(measure.read_raw(folder / "noise.raw"))
-    out = measure.integrate_psd(spectra["frequency"], spectra["onoise_spectrum"] ** 2, *post.BAND)
-    in_uv = out * 1e6 / 10 ** (peak_db / 20)
+    _, _, in_uv, _ = post.noise_figures(simulate("noise.sp", "noise"))
     print(f"input-referred noise {in_uv:.4g} uV rms, amplitude at 1% THD {amplitude:.4g} mV peak")
     post.show("dr_db", measure.dynamic_range_db(amplitude, in_uv))
 
