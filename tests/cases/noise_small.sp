@@ -9,6 +9,6 @@ XR1 d 0 0 rhigh w=0.5u l=50u
 noise v(d) Vin dec 2 100 10k 1
 setplot noise1
 set filetype=ascii
-write noise.raw
+write noise_small.raw
 .endc
 .end

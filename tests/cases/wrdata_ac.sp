@@ -6,6 +6,6 @@ C1 b 0 1u
 set wr_singlescale
 set wr_vecnames
 ac dec 2 100 1k
-wrdata ac.txt v(b) v(a)
+wrdata wrdata_ac.txt v(b) v(a)
 .endc
 .end
