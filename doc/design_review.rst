@@ -101,7 +101,7 @@ the same way (T1).
      - With the legs switched at their gates, a leg whose gate is at vdd still
        carries 2.6 % of its on current at ff and 70 C, because vbp sits only
        0.13 V below vdd there. The off bit 3 group then leaks 0.27 of an LSB
-       leg.
+       leg (schematic, in the bias block testbench, which is not kept).
      - major
      - Each group is switched in its drains by a thick-oxide PMOS
        (sg13_hv_pmos) gated by its trim pin. An off group's legs then carry

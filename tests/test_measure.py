@@ -44,6 +44,19 @@ def envelope_record(time, envelope):
     return envelope * tone(time, 0.05, 1e3)
 
 
+def damaged(folder, case, damage):
+    """A copy of a case file with one value garbled, cut short, or never written."""
+    lines = (CASES / case).read_text().splitlines(keepends=True)
+    target = folder / f"{damage}_{case}"
+    if damage == "garbled":
+        row = next(k for k, line in enumerate(lines) if "e-0" in line)
+        lines[row] = lines[row].replace("e-0", "x-0", 1)
+        target.write_text("".join(lines))
+    elif damage == "short":
+        target.write_text("".join(lines[:len(lines) // 3 or 1]))
+    return target
+
+
 # Reading ngspice tables
 
 def test_read_table_real_and_complex():
@@ -53,10 +66,10 @@ def test_read_table_real_and_complex():
     assert table["v(a)"][1] == pytest.approx(1.0)
 
 
-@pytest.mark.parametrize("name", ["wrdata_garbled.txt", "wrdata_short.txt", "missing.txt"])
-def test_read_table_refuses_bad_files(name):
+@pytest.mark.parametrize("damage", ["garbled", "short", "missing"])
+def test_read_table_refuses_bad_files(tmp_path, damage):
     with pytest.raises(measure.MeasurementError):
-        measure.read_table(CASES / name, ["v(b)"])
+        measure.read_table(damaged(tmp_path, "wrdata_ac.txt", damage), ["v(b)"])
 
 
 def test_read_table_refuses_missing_column():
@@ -261,7 +274,7 @@ def test_noise_shares_add_up_to_the_total():
     assert math.sqrt(sum(rms ** 2 for rms in shares.values())) == pytest.approx(total, rel=1e-3)
 
 
-@pytest.mark.parametrize("name", ["noise_garbled.raw", "noise_truncated.raw", "missing.raw"])
-def test_read_raw_refuses_bad_files(name):
+@pytest.mark.parametrize("damage", ["garbled", "short", "missing"])
+def test_read_raw_refuses_bad_files(tmp_path, damage):
     with pytest.raises(measure.MeasurementError):
-        measure.read_raw(CASES / name)
+        measure.read_raw(damaged(tmp_path, "noise_small.raw", damage))
