@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := ac trim noise thd stress idle leak func stab dr
 
-.PHONY: setup tt test signoff lock plots clean
+.PHONY: setup tt test signoff crossings lock plots clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -24,6 +24,10 @@ signoff: setup
 		echo "== signoff run $$config"; \
 		signoff run $$config || exit 1; \
 	done
+
+# run the shortest bench of each block at the crossings of the ranges, outside CI
+crossings:
+	bench/crossings.sh
 
 lock:
 	signoff lock

@@ -4,9 +4,11 @@
 .include $ROOT/design/tarq_bias.sp
 
 * PTAT reference current
-* It follows the supply during power-up, as a PTAT generator on the same supply would.
+* It follows the supply during power-up, as a PTAT generator on the same supply would, and
+* arrives ptat_delay after time zero, which only the late-bias row sets.
+.param ptat_delay=0
 Vptat iptat sink 0
-Bptat sink 0 I=10n*(temper+273.15)/300.15*min(1, max(0, v(vdd)/{vdd}))
+Bptat sink 0 I=10n*(temper+273.15)/300.15*min(1, max(0, v(vdd)/{vdd}))*min(1, max(0, 1 + (time - {ptat_delay})/10u))
 
 * input source impedance and next-stage load
 Rsrc src vin 10k

@@ -58,11 +58,20 @@ False operating point at trim code 11
 At code 11 the DC solution failed to converge in ngspice's default 100
 iterations, and ngspice fell back to a transient operating point that settled
 with vsg at 0.22 V and vbp at 1.12 V. The AC run that followed gave a response
-with no peak. A power-up transient at the same code (the func bench with
-the code changed, run by hand) lands in the right state (gain -0.28 dB at
-1 kHz), so the state was the simulator's, not the circuit's.
+with no peak. That state is the channel's own state with no PTAT current, in
+which every tail is off: the fallback ramps the sources, and it ended there
+before the PTAT current had taken hold. It is not a second stable state with
+the current flowing. Started from it with the current on, at tt and slow_cold
+and at codes 0, 11 and 15, the circuit left it within 0.1 ms, and ngspice's
+default solve at code 11 reached the right state through gmin stepping (runs of
+the first-cut review, not kept in the project).
+
 Every simulation now runs with itl1 = 1000, and the trim and distortion
-searches fail when ngspice reports a transient operating point.
+searches fail when ngspice reports a transient operating point. The row
+function_late_bias powers the channel up with the PTAT current arriving 1 ms
+after the supply, so the channel must leave its unbiased state on its own. At
+tt it reads -0.03 dB, the same as with the current present from the start
+(``signoff sim signoff/tarq.toml func --corner tt``, schematic).
 
 Trimmed centre drifting out at the fast corner
 ----------------------------------------------
