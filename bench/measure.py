@@ -251,6 +251,17 @@ def bandpass_figures(frequency, response):
     return f0, f0 / (f_high - f_low), peak_db
 
 
+def magnitude_at(frequency, response, target):
+    """Magnitude of a sampled response at one frequency, interpolated on log frequency."""
+    frequency = np.asarray(frequency, float)
+    magnitude = np.abs(np.asarray(response))
+    if frequency.size < 2 or np.any(np.diff(frequency) <= 0):
+        raise MeasurementError("frequency axis is not strictly rising")
+    if not frequency[0] <= target <= frequency[-1]:
+        raise MeasurementError(f"{target} Hz lies outside the sweep")
+    return float(np.interp(math.log10(target), np.log10(frequency), magnitude))
+
+
 def integrate_psd(frequency, density, f_low, f_high):
     """RMS value of a power spectral density (V^2/Hz) between two frequencies.
 

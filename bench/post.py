@@ -27,6 +27,15 @@ def ac():
     show("peak_gain_db", peak_db)
 
 
+def ground():
+    table = measure.read_table(folder() / "ground.txt", ["h", "ripple"])
+    f0, q, peak_db = measure.bandpass_figures(table["scale"], table["h"])
+    show("f0_hz", f0)
+    show("q", q)
+    show("peak_gain_db", peak_db)
+    show("ripple_mv_per_v", 1e3 * measure.magnitude_at(table["scale"], table["ripple"], 1e3))
+
+
 def noise_figures(run):
     """Output noise and peak gain of one noise bench run, and the input noise they give."""
     table = measure.read_table(run / "ac.txt", ["h"])
@@ -88,7 +97,7 @@ def stab():
 
 
 if __name__ == "__main__":
-    benches = {"ac": ac, "noise": noise, "stress": stress, "func": func, "stab": stab}
+    benches = {"ac": ac, "ground": ground, "noise": noise, "stress": stress, "func": func, "stab": stab}
     if len(sys.argv) != 2 or sys.argv[1] not in benches:
         sys.exit(f"usage: post.py {{{','.join(benches)}}}")
     try:

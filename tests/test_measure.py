@@ -205,6 +205,24 @@ def test_bandpass_peak_at_edge_fails():
         measure.bandpass_figures(frequency, analytic_bandpass(frequency, 1000, 2, 1))
 
 
+def test_magnitude_at_reads_a_known_response():
+    frequency = np.geomspace(50, 20e3, 301)
+    response = analytic_bandpass(frequency, 1000.0, 2.0, 1.0)
+    # |H| of the Q = 2 bandpass at half and twice its centre is 1 / sqrt(1 + 4 * 1.5^2)
+    assert measure.magnitude_at(frequency, response, 1000.0) == pytest.approx(1.0, rel=1e-3)
+    assert measure.magnitude_at(frequency, response, 500.0) == pytest.approx(1 / math.sqrt(10), rel=2e-3)
+    assert measure.magnitude_at(frequency, response, 2000.0) == pytest.approx(1 / math.sqrt(10), rel=2e-3)
+
+
+def test_magnitude_at_refuses_bad_input():
+    frequency = np.geomspace(50, 20e3, 301)
+    response = analytic_bandpass(frequency, 1000.0, 2.0, 1.0)
+    with pytest.raises(measure.MeasurementError):
+        measure.magnitude_at(frequency, response, 30e3)
+    with pytest.raises(measure.MeasurementError):
+        measure.magnitude_at(frequency[::-1], response[::-1], 1000.0)
+
+
 def test_integrate_white_and_flicker():
     frequency = np.geomspace(10, 100e3, 101)
     white = measure.integrate_psd(frequency, np.full(frequency.size, 1e-12), 100, 10e3)
