@@ -7,7 +7,10 @@ circuit was simulated for the review. Each finding below was fixed in the plan
 before the circuits were drawn up, and the last column names the run that now
 covers it. A second reading of the plan and the specification added the cases
 S1 and S2, and the change of the trim switch made during design was reviewed
-the same way (T1).
+the same way (T1). The first cut on transistors was then reviewed with runs at
+the corners and crossings, mismatch samples and power-up sequences (V1 to V8),
+and the stiff signal ground that V1 called for was reviewed before it was
+built (G1 to G5).
 
 .. list-table::
    :header-rows: 1
@@ -107,3 +110,37 @@ the same way (T1).
        (sg13_hv_pmos) gated by its trim pin. An off group's legs then carry
        no current into vbp, and the thick oxide has no gate tunnelling.
      - The leak bench.
+   * - V4
+     - The design note on the false operating point blamed the simulator. The
+       state with vsg at 0.22 V and vbp near vdd is the channel's own state
+       with no PTAT current, which it leaves within 0.1 ms once the current
+       flows.
+     - minor
+     - The note is corrected. The guard against a transient operating point
+       stays in the searches.
+     - Row function_late_bias (PTAT current 1 ms after the supply, at tt).
+   * - V6
+     - A 2 ms window cannot part 1 kHz from the 9th and 10th harmonics of
+       105 Hz that the saturated G1 makes, so the blocker alone reads up to
+       -10 dB of the tone's level as 1 kHz.
+     - note
+     - None. The rise reads high, which errs on the safe side for a maximum.
+       The datasheet states it.
+     - The stress bench at every corner.
+   * - V7
+     - Over 200 samples the untrimmed f0 has a sigma of 1.5 % and the peak
+       gain 0.31 dB to 0.35 dB. The 20 locked samples understate Q's sigma
+       by about a quarter, with no limit at risk.
+     - note
+     - None. The ac run prints the f0 and peak-gain spread of its 20 samples
+       at every corner, and the datasheet will state the spreads and that a
+       part is trimmed on its own.
+     - Row q with its samples, and the mismatch line of the ac bench.
+   * - V8
+     - The untrimmed centre spreads from -10 % to +13 % while the trim reaches
+       -15 % and +19 % about code 8. At fast and hot with fast passives and
+       1.08 V the search picks code 2, two codes from the end.
+     - note
+     - None yet. The trim is to be re-centred if the drawn core moves f0 up.
+     - The trim bench at every corner and at the crossings.
+
