@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := ac trim noise thd stress idle leak func stab dr
 
-.PHONY: setup tt test signoff lock plots clean
+.PHONY: setup tt test signoff lock plots clean layout picture
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -27,6 +27,15 @@ signoff: setup
 
 lock:
 	signoff lock
+
+# draw the filter core into build/layout
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout:
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/tarq_core.tcl > build/layout/magic.log 2>&1 || (cat build/layout/magic.log; exit 1)
+	grep -q "wrote .*tarq_core.gds" build/layout/magic.log || (cat build/layout/magic.log; exit 1)
+	tail -n 2 build/layout/magic.log
 
 clean:
 	rm -rf build

@@ -27,6 +27,14 @@ def ac():
     show("peak_gain_db", peak_db)
 
 
+def core():
+    table = measure.read_table(folder() / "core.txt", ["h"])
+    f0, q, peak_db = measure.bandpass_figures(table["scale"], table["h"])
+    show("f0_hz", f0)
+    show("q", q)
+    show("peak_gain_db", peak_db)
+
+
 def noise_figures(run):
     """Output noise and peak gain of one noise bench run, and the input noise they give."""
     table = measure.read_table(run / "ac.txt", ["h"])
@@ -88,7 +96,7 @@ def stab():
 
 
 if __name__ == "__main__":
-    benches = {"ac": ac, "noise": noise, "stress": stress, "func": func, "stab": stab}
+    benches = {"ac": ac, "core": core, "noise": noise, "stress": stress, "func": func, "stab": stab}
     if len(sys.argv) != 2 or sys.argv[1] not in benches:
         sys.exit(f"usage: post.py {{{','.join(benches)}}}")
     try:

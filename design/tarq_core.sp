@@ -1,5 +1,8 @@
 * TARQ filter core
 
+.include tarq_gm.sp
+.include tarq_tails.sp
+
 .subckt tarq_core vdd vss vbp vin vsg v1 v2
 
 * drive v1 from the input
@@ -37,10 +40,5 @@ XC2e v2 vsg cap_cmim w=30u l=27.7u
 XC2f v2 vsg cap_cmim w=30u l=27.7u
 XC2g v2 vsg cap_cmim w=30u l=27.7u
 XC2h v2 vsg cap_cmim w=30u l=27.7u
-
-* load the wiring
-* Plain capacitors stand for the wiring of v1 and v2 until the block is drawn.
-cw_v1 v1 vss 5f
-cw_v2 v2 vss 5f
 
 .ends tarq_core

@@ -1,0 +1,417 @@
+# TARQ filter core layout
+
+set root [file normalize [pwd]]
+set outdir [file join $root build layout]
+file mkdir $outdir
+cd $outdir
+units microns
+drc off
+
+# Coordinates are in um and snapped to the 5 nm grid.
+proc um {value} {
+    return [format "%.3fum" [expr {round($value * 200.0) / 200.0}]]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
+        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+proc hwire {layer y x1 x2 {width 0.3}} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {min($x1, $x2) - $half}] [expr {$y - $half}] \
+        [expr {max($x1, $x2) + $half}] [expr {$y + $half}]
+}
+
+proc vwire {layer x y1 y2 {width 0.3}} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {$x - $half}] [expr {min($y1, $y2) - $half}] \
+        [expr {$x + $half}] [expr {max($y1, $y2) + $half}]
+}
+
+# Vias are painted after all metal, because metal painted later over a cut would replace it.
+set ::cuts {}
+set ::levels {m1 via1 m2 via2 m3 via3 m4 via4 m5}
+
+proc stack {x y from to} {
+    set first [lsearch $::levels $from]
+    set last [lsearch $::levels $to]
+    for {set i $first} {$i <= $last} {incr i 2} {
+        rect [lindex $::levels $i] [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+        if {$i < $last} {
+            lappend ::cuts [list [lindex $::levels [expr {$i + 1}]] \
+                [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]]
+        }
+    }
+}
+
+proc cut {layer x1 y1 x2 y2} {
+    lappend ::cuts [list $layer $x1 $y1 $x2 $y2]
+}
+
+# Device cells come from the kit's generators, through their own check.
+proc device {type args} {
+    set parameters [magic::gencell_defaults $type sg13g2 [dict create {*}$args]]
+    set parameters [sg13g2::${type}_check $parameters]
+    return [magic::gencell_makecell sg13g2::$type {*}$parameters]
+}
+
+proc place {cell name x y} {
+    load tarq_core
+    box values 0 0 0 0
+    getcell $cell child 0 0 parent [um $x] [um $y]
+    identify $name
+}
+
+# make the device cells
+# A pair device with one gate contact is drawn 0.095 um off its gate centre, so it is placed 0.095 um back.
+set pair_top [device sg13_lv_pmos w 2 l 5 nf 1 guard 0 botc 0]
+set pair_bottom [device sg13_lv_pmos w 2 l 5 nf 1 guard 0 topc 0]
+set mirror [device sg13_lv_nmos w 0.35 l 10 nf 1 guard 0 viasrc 0 viadrn 0]
+set tail [device sg13_lv_pmos w 0.5 l 10 nf 1 m 3 guard 0 viagate 0]
+set unit [device cap_cmim w 30 l 27.7]
+
+cellname create tarq_core
+load tarq_core
+
+# n-tap strip with contacts along its length
+proc ntap {x1 x2 y} {
+    rect nsd $x1 [expr {$y - 0.25}] $x2 [expr {$y + 0.25}]
+    rect m1 $x1 [expr {$y - 0.18}] $x2 [expr {$y + 0.18}]
+    cut nsc [expr {$x1 + 0.1}] [expr {$y - 0.08}] [expr {$x2 - 0.1}] [expr {$y + 0.08}]
+}
+
+proc ptap {x1 x2 y} {
+    rect psd $x1 [expr {$y - 0.25}] $x2 [expr {$y + 0.25}]
+    rect m1 $x1 [expr {$y - 0.18}] $x2 [expr {$y + 0.18}]
+    cut psc [expr {$x1 + 0.1}] [expr {$y - 0.08}] [expr {$x2 - 0.1}] [expr {$y + 0.08}]
+}
+
+# Draw one transconductor centred on its pair row at (x0, y0) and return its terminals.
+# The pair row is M3 M1 M2 M2 M1 M4, so M1 and M2 are common-centroid and the diffusors mirror each other.
+# Source and drain pads drop onto four Metal3 rails: d1, out, sp and sn.
+proc transconductor {name x0 y0} {
+    global pair_top pair_bottom mirror
+    set rail [dict create d1 0.72 out 0.24 sp -0.24 sn -0.72]
+
+    # place the input pair and diffusors
+    set row {
+        {m3 -17.5 inp sp sn} {m1a -10.5 inp d1 sp} {m2a -3.5 inn out sn}
+        {m2b 3.5 inn sn out} {m1b 10.5 inp sp d1} {m4 17.5 inn sn sp}
+    }
+    foreach entry $row {
+        lassign $entry device x gate left right
+        if {$gate eq "inp"} {
+            place $pair_top ${name}_$device [expr {$x0 + $x}] [expr {$y0 + 0.095}]
+        } else {
+            place $pair_bottom ${name}_$device [expr {$x0 + $x}] [expr {$y0 - 0.095}]
+        }
+        foreach net [list $left $right] side {-1 1} {
+            set pad [expr {$x0 + $x + $side * 2.69}]
+            set y [expr {$y0 + [dict get $rail $net]}]
+            cut via2 [expr {$pad - 0.1}] [expr {$y - 0.1}] [expr {$pad + 0.1}] [expr {$y + 0.1}]
+        }
+    }
+
+    # join the gates
+    rect m2 [expr {$x0 - 19.89}] [expr {$y0 + 1.2}] [expr {$x0 + 12.89}] [expr {$y0 + 1.5}]
+    rect m2 [expr {$x0 - 5.89}] [expr {$y0 - 1.5}] [expr {$x0 + 19.89}] [expr {$y0 - 1.2}]
+
+    # run the source and drain rails
+    # d1 and out turn up on the left towards the mirrors, sp and sn turn down on the right towards the tails.
+    set half 0.13
+    foreach {net x1 x2} {d1 -21.15 13.39 out -22.15 6.39 sp -20.39 22.15 sn -15.01 21.15} {
+        set y [expr {$y0 + [dict get $rail $net]}]
+        rect m3 [expr {$x0 + $x1}] [expr {$y - $half}] [expr {$x0 + $x2}] [expr {$y + $half}]
+    }
+
+    # tie the well to vdd
+    rect nwell [expr {$x0 - 21.5}] [expr {$y0 - 3.0}] [expr {$x0 + 21.5}] [expr {$y0 + 1.75}]
+    ntap [expr {$x0 - 21.0}] [expr {$x0 + 20.5}] [expr {$y0 - 2.4}]
+
+    # place the mirror stacks
+    # M7 and M8 are three 10 um devices in series, joined source to drain in Metal1.
+    set rows [dict create m7 [expr {$y0 + 3.8}] m8 [expr {$y0 + 6.8}]]
+    foreach stack {m7 m8} {
+        set y [dict get $rows $stack]
+        foreach part {a b c} x {-11.6 0 11.6} {
+            place $mirror ${name}_$stack$part [expr {$x0 + $x}] $y
+        }
+        foreach x {-11.6 0} {
+            rect m1 [expr {$x0 + $x + 5.04}] [expr {$y - 0.105}] [expr {$x0 + $x + 11.6 - 5.04}] [expr {$y + 0.105}]
+        }
+
+        # widen the end pads, which are too small alone at this width
+        rect m1 [expr {$x0 - 17.7}] [expr {$y - 0.105}] [expr {$x0 - 16.64}] [expr {$y + 0.105}]
+        rect m1 [expr {$x0 - 17.7}] [expr {$y - 0.2}] [expr {$x0 - 17.1}] [expr {$y + 0.2}]
+        rect m1 [expr {$x0 + 16.64}] [expr {$y - 0.105}] [expr {$x0 + 17.55}] [expr {$y + 0.105}]
+        stack [expr {$x0 - 17.4}] $y m1 m2
+
+        # join the gates above and below the row
+        rect m2 [expr {$x0 - 16.49}] [expr {$y + 0.25}] [expr {$x0 + 16.49}] [expr {$y + 0.54}]
+        rect m2 [expr {$x0 - 16.49}] [expr {$y - 0.54}] [expr {$x0 + 16.49}] [expr {$y - 0.25}]
+    }
+    set ya [dict get $rows m7]
+    set yb [dict get $rows m8]
+
+    # connect d1 to the diode stack and every mirror gate
+    vwire m3 [expr {$x0 - 21.0}] [expr {$y0 + 0.77}] $ya
+    rect m2 [expr {$x0 - 21.2}] [expr {$ya - 0.54}] [expr {$x0 - 16.3}] [expr {$ya + 0.54}]
+    cut via2 [expr {$x0 - 21.1}] [expr {$ya - 0.1}] [expr {$x0 - 20.9}] [expr {$ya + 0.1}]
+    rect m3 [expr {$x0 - 21.2}] [expr {$ya - 0.2}] [expr {$x0 - 20.8}] [expr {$ya + 0.2}]
+    vwire m2 $x0 [expr {$ya + 0.4}] [expr {$yb - 0.4}]
+
+    # connect out to the output stack
+    vwire m3 [expr {$x0 - 22.0}] [expr {$y0 + 0.24}] [expr {$y0 + 9.0}]
+    hwire m2 $yb [expr {$x0 - 22.0}] [expr {$x0 - 17.4}] 0.4
+    stack [expr {$x0 - 22.0}] $yb m2 m3
+    stack [expr {$x0 - 22.0}] [expr {$y0 + 9.0}] m3 m4
+
+    # tie the substrate and the stack feet to vss
+    foreach y [list [expr {$ya - 1.2}] [expr {$ya + 1.5}] [expr {$yb + 1.4}]] {
+        ptap [expr {$x0 - 16.5}] [expr {$x0 + 18.0}] $y
+    }
+    vwire m1 [expr {$x0 + 17.4}] [expr {$ya - 1.2}] [expr {$y0 + 10.0}]
+    stack [expr {$x0 + 17.4}] [expr {$y0 + 10.0}] m1 m3
+
+    # bring the pair gates up
+    stack [expr {$x0 - 9.0}] [expr {$y0 + 1.35}] m2 m4
+    stack [expr {$x0 + 9.0}] [expr {$y0 - 1.35}] m2 m4
+
+    # tie the well tap to the vdd rail
+    foreach x {-15 0 15} {
+        stack [expr {$x0 + $x}] [expr {$y0 - 2.4}] m1 m2
+    }
+
+    return [dict create \
+        inp [list [expr {$x0 - 9.0}] [expr {$y0 + 1.35}]] \
+        inn [list [expr {$x0 + 9.0}] [expr {$y0 - 1.35}]] \
+        out [list [expr {$x0 - 22.0}] [expr {$y0 + 9.0}]] \
+        sn [list [expr {$x0 + 21.0}] [expr {$y0 - 0.77}]] \
+        sp [list [expr {$x0 + 22.0}] [expr {$y0 - 0.24}]]]
+}
+
+# draw the four transconductors
+# Each entry is the transconductor, its centre, and the nets on inp, inn, out, sp and sn.
+set gms {
+    {g1 -78 vin vsg v1 s1p s1n}
+    {g4 -28 vsg v1 v1 s4p s4n}
+    {g3 22 vsg v2 v1 s3p s3n}
+    {g2 72 v1 vsg v2 s2p s2n}
+}
+set pins [dict create]
+foreach entry $gms {
+    lassign $entry name x inp inn out sp sn
+    set terminals [transconductor $name $x 0]
+    foreach terminal {inp inn out sp sn} {
+        dict lappend pins [set $terminal] [dict get $terminals $terminal]
+    }
+}
+
+# tail array
+# Half units sit in four rows of six between dummies. Rows 3 and 4 repeat rows 2 and 1 turned about
+# the centre, so every net has its centroid there. Drains meet Metal3 buses in the channels between
+# rows 1 and 2 and between rows 3 and 4, and sources meet the n-tap strips.
+set tail_top -12.5
+set pitch 11.6
+set rows {
+    {2p 3n 1p 2n 3p 4p}
+    {4n 3p 2n 1n 3n 2p}
+    {2p 3n 1n 2n 3p 4n}
+    {4p 3p 2n 1p 3n 2p}
+}
+set row_y [list [expr {$tail_top - 4.2}] [expr {$tail_top - 14.1}] [expr {$tail_top - 20.5}] [expr {$tail_top - 30.4}]]
+set tap_y [list [expr {$tail_top - 1.0}] [expr {$tail_top - 17.3}] [expr {$tail_top - 33.6}]]
+set nets {s1p s1n s4p s4n s3n s3p s2n s2p}
+set bus_y [dict create]
+foreach net $nets k {0 1 2 3 4 5 6 7} {
+    dict set bus_y $net [list [expr {$tail_top - 7.0 - 0.6 * $k}] [expr {$tail_top - 23.3 - 0.6 * $k}]]
+}
+set side_x [dict create s1p -48 s1n -49 s4p -50 s4n -51 s3n 48 s3p 49 s2n 50 s2p 51]
+
+rect nwell -47.2 [expr {$tail_top - 34.3}] 47.2 [expr {$tail_top - 0.3}]
+foreach y $tap_y {
+    ntap -46.4 46.4 $y
+    rect m1 46.4 [expr {$y - 0.18}] 53.4 [expr {$y + 0.18}]
+    stack 53.0 $y m1 m4
+}
+vwire m4 53.0 [lindex $tap_y 2] -2.4
+stack 53.0 -2.4 m2 m4
+
+set taps [dict create]
+foreach row $rows y $row_y r {0 1 2 3} {
+    # Rows 1 and 3 send sources up and drains down from the left pad. Rows 2 and 4 are their turned
+    # images and send drains up from the right pad, so the two rows of a channel never share a column.
+    if {$r % 2 == 0} {
+        set source_end [lindex $tap_y [expr {$r / 2}]]
+        set drain -5.19
+    } else {
+        set source_end [lindex $tap_y [expr {($r + 1) / 2}]]
+        set drain 5.19
+    }
+    set bus_index [expr {$r >= 2 ? 1 : 0}]
+    set cells [concat dummy $row dummy]
+    foreach kind $cells c {0 1 2 3 4 5 6 7} {
+        set x [expr {($c - 3.5) * $pitch}]
+        place $tail tail_r${r}c$c $x $y
+        vwire m1 $x [expr {$y - 1.92}] [expr {$y + 1.92}]
+        set low [expr {min($y - 1.64, $source_end)}]
+        set high [expr {max($y + 2.0, $source_end)}]
+        vwire m2 [expr {$x - $drain}] $low $high
+        stack [expr {$x - $drain}] $source_end m1 m2
+        if {$kind eq "dummy"} {
+            vwire m2 [expr {$x + $drain}] $low $high
+            stack [expr {$x + $drain}] $source_end m1 m2
+            rect m1 [expr {$x - 4.98}] [expr {$y + 1.85}] [expr {$x + 4.98}] [expr {$y + 2.15}]
+            hwire m2 [expr {$y + 2.0}] $x [expr {$x - $drain}] 0.4
+            stack $x [expr {$y + 2.0}] m1 m2
+        } else {
+            set net s$kind
+            set bus [lindex [dict get $bus_y $net] $bus_index]
+            vwire m2 [expr {$x + $drain}] [expr {$y + ($r % 2 == 0 ? 1.64 : -1.64)}] $bus
+            stack [expr {$x + $drain}] $bus m2 m3
+            dict lappend taps $net [expr {$x + $drain}]
+        }
+    }
+
+    # join the gates of the row to vbp
+    rect m1 -35.05 [expr {$y + 1.85}] 33.98 [expr {$y + 2.15}]
+    stack -34.8 [expr {$y + 2.0}] m1 m2
+}
+vwire m2 -34.8 [expr {[lindex $row_y 0] + 2.0}] [expr {$tail_top - 36.0}]
+
+# run the drain buses out to their side columns
+foreach net $nets {
+    set xs [dict get $taps $net]
+    set side [dict get $side_x $net]
+    set x1 [expr {min([tcl::mathfunc::min {*}$xs], $side)}]
+    set x2 [expr {max([tcl::mathfunc::max {*}$xs], $side)}]
+    foreach y [dict get $bus_y $net] {
+        hwire m3 $y $x1 $x2
+        stack $side $y m3 m4
+    }
+}
+
+# channel between the transconductors and the tails
+# Verticals from the transconductors are Metal3, verticals from the tails Metal4, and each net has its own Metal2 track.
+hwire m2 -2.4 -101.0 95.0
+set track -4.0
+foreach net $nets {
+    lassign [lindex [dict get $pins $net] 0] x y
+    set side [dict get $side_x $net]
+    vwire m3 $x $y $track
+    stack $x $track m2 m3
+    hwire m2 $track $x $side
+    stack $side $track m2 m4
+    vwire m4 $side $track [lindex [dict get $bus_y $net] 1]
+    set track [expr {$track - 1.0}]
+}
+
+# capacitor array
+# C1 (a) and C2 (b) units interleave as a b b a / b a a b / b a a b / a b b a about one centre.
+# Bottom plates share one Metal5 sheet on vsg. The corner and centre top plates of C1 meet through
+# TopMetal2 at the four inner crossings, and the edge pairs of C2 form a TopMetal1 ring through the same crossings.
+set cap_y 85.0
+set cap_pitch_x 35.0
+set cap_pitch_y 32.7
+set pattern {{a b b a} {b a a b} {b a a b} {a b b a}}
+foreach line $pattern r {0 1 2 3} {
+    foreach kind $line c {0 1 2 3} {
+        set x [expr {($c - 1.5) * $cap_pitch_x}]
+        set y [expr {$cap_y + (1.5 - $r) * $cap_pitch_y}]
+        place $unit c_$kind$r$c $x $y
+    }
+}
+rect m5 -68.1 [expr {$cap_y - 63.5}] 68.1 [expr {$cap_y + 63.5}]
+
+# join the centre block and the edge pairs
+set plate_x 14.8
+set plate_y 13.65
+proc plates {columns rows} {
+    global cap_y cap_pitch_x cap_pitch_y plate_x plate_y
+    lassign $columns c1 c2
+    lassign $rows r1 r2
+    rect m6 [expr {($c1 - 1.5) * $cap_pitch_x - $plate_x}] [expr {$cap_y + (1.5 - $r2) * $cap_pitch_y - $plate_y}] \
+        [expr {($c2 - 1.5) * $cap_pitch_x + $plate_x}] [expr {$cap_y + (1.5 - $r1) * $cap_pitch_y + $plate_y}]
+}
+plates {1 2} {1 2}
+plates {1 2} {0 0}
+plates {1 2} {3 3}
+plates {0 0} {1 2}
+plates {3 3} {1 2}
+
+# cross at the four inner corners of the centre block
+foreach {column row sx sy} {1 1 1 1   3 1 -1 1   1 3 -1 1   3 3 1 1} {
+    set xi [expr {($column - 2) * $cap_pitch_x}]
+    set yi [expr {$cap_y + (2 - $row) * $cap_pitch_y}]
+
+    # C2: one plate to the other through the gap, clear of the C1 corners
+    rect m6 [expr {$xi - $sx * 1.0}] [expr {$yi - $sy * 1.0}] [expr {$xi + $sx * 4.0}] [expr {$yi + $sy * 8.0}]
+    rect m6 [expr {$xi + $sx * 1.0}] [expr {$yi + $sy * 1.0}] [expr {$xi - $sx * 4.0}] [expr {$yi - $sy * 8.0}]
+
+    # C1: corner plate to centre plate over it
+    rect m7 [expr {$xi - 6.0}] [expr {$yi - 6.0}] [expr {$xi + 6.0}] [expr {$yi + 6.0}]
+    foreach corner {-1 1} {
+        set xv [expr {$xi - $corner * $sx * 4.7}]
+        set yv [expr {$yi + $corner * $sy * 4.7}]
+        cut via6 [expr {$xv - 0.95}] [expr {$yv - 0.95}] [expr {$xv + 0.95}] [expr {$yv + 0.95}]
+    }
+}
+
+# take v1, v2 and vsg down to their trunks below the array
+set bottom [expr {$cap_y - 1.5 * $cap_pitch_y - $plate_y}]
+rect m6 -54.0 [expr {$bottom + 1.0}] -51.0 12.0
+rect m6 18.5 [expr {$bottom + 1.0}] 21.5 16.0
+cut via5 -52.81 12.69 -52.19 13.31
+cut via5 19.69 16.69 20.31 17.31
+rect m5 -101.0 12.5 65.0 13.5
+rect m5 18.0 16.5 51.0 17.5
+rect m5 -90.0 20.5 90.0 [expr {$cap_y - 63.5}]
+
+# drop the transconductor terminals onto their trunks
+set trunk [dict create v1 13.0 v2 17.0 vsg 21.0]
+foreach net {v1 v2 vsg} {
+    foreach point [dict get $pins $net] {
+        lassign $point x y
+        set top [dict get $trunk $net]
+        vwire m4 $x $y $top
+        stack $x $top m4 m5
+    }
+}
+lassign [lindex [dict get $pins vin] 0] x y
+vwire m4 $x $y 11.0
+stack $x 11.0 m3 m4
+hwire m3 11.0 -105.0 $x
+hwire m3 10.0 -100.0 95.0 0.5
+
+# paint every cut
+foreach entry $::cuts {
+    rect {*}$entry
+}
+
+# label the ports in the order of the schematic
+set ports {
+    vdd m2 -100.5 -2.4
+    vss m3 -99.5 10.0
+    vbp m2 -34.8 -48.3
+    vin m3 -104.5 11.0
+    vsg m5 89.0 21.0
+    v1 m5 -100.5 13.0
+    v2 m5 50.5 17.0
+}
+set index 1
+foreach {name layer x y} $ports {
+    box values [um [expr {$x - 0.1}]] [um [expr {$y - 0.1}]] [um [expr {$x + 0.1}]] [um [expr {$y + 0.1}]]
+    label $name c $layer
+    port make $index
+    incr index
+}
+
+# write the layout
+select top cell
+puts "tarq_core: [box values] um"
+writeall force
+gds write tarq_core.gds
+puts "tarq_core: wrote [file join $outdir tarq_core.gds]"
+quit -noprompt
