@@ -69,6 +69,8 @@ proc place {cell name x y} {
 set pair_top [device sg13_lv_pmos w 2 l 5 nf 1 guard 0 botc 0]
 set pair_bottom [device sg13_lv_pmos w 2 l 5 nf 1 guard 0 topc 0]
 set mirror [device sg13_lv_nmos w 0.35 l 10 nf 1 guard 0 viasrc 0 viadrn 0]
+set cascode_diode [device sg13_lv_nmos w 0.35 l 1 nf 1 guard 0 viasrc 0 viadrn 0]
+set cascode_output [device sg13_lv_nmos w 0.35 l 3 nf 1 guard 0 viasrc 0 viadrn 0]
 set tail [device sg13_lv_pmos w 0.5 l 10 nf 1 m 3 guard 0 viagate 0]
 set unit [device cap_cmim w 30 l 27.7]
 
@@ -92,7 +94,7 @@ proc ptap {x1 x2 y} {
 # The pair row is M3 M1 M2 M2 M1 M4, so M1 and M2 are common-centroid and the diffusors mirror each other.
 # Source and drain pads drop onto four Metal3 rails: d1, out, sp and sn.
 proc transconductor {name x0 y0} {
-    global pair_top pair_bottom mirror
+    global pair_top pair_bottom mirror cascode_diode cascode_output
     set rail [dict create d1 0.72 out 0.24 sp -0.24 sn -0.72]
 
     # place the input pair and diffusors
@@ -131,49 +133,65 @@ proc transconductor {name x0 y0} {
     ntap [expr {$x0 - 21.0}] [expr {$x0 + 20.5}] [expr {$y0 - 2.4}]
 
     # place the mirror stacks
-    # M7 and M8 are three 10 um devices in series, joined source to drain in Metal1.
+    # M7 and M8 are three 10 um devices in series, joined source to drain in Metal1, and their gates are d7.
+    # The cascodes M9 and M10 head the rows on the left, next to the d1 and out columns.
     set rows [dict create m7 [expr {$y0 + 3.8}] m8 [expr {$y0 + 6.8}]]
     foreach stack {m7 m8} {
         set y [dict get $rows $stack]
-        foreach part {a b c} x {-11.6 0 11.6} {
+        foreach part {a b c} x {-8.1 3.5 15.1} {
             place $mirror ${name}_$stack$part [expr {$x0 + $x}] $y
         }
-        foreach x {-11.6 0} {
+        foreach x {-8.1 3.5} {
             rect m1 [expr {$x0 + $x + 5.04}] [expr {$y - 0.105}] [expr {$x0 + $x + 11.6 - 5.04}] [expr {$y + 0.105}]
         }
-
-        # widen the end pads, which are too small alone at this width
-        rect m1 [expr {$x0 - 17.7}] [expr {$y - 0.105}] [expr {$x0 - 16.64}] [expr {$y + 0.105}]
-        rect m1 [expr {$x0 - 17.7}] [expr {$y - 0.2}] [expr {$x0 - 17.1}] [expr {$y + 0.2}]
-        rect m1 [expr {$x0 + 16.64}] [expr {$y - 0.105}] [expr {$x0 + 17.55}] [expr {$y + 0.105}]
-        stack [expr {$x0 - 17.4}] $y m1 m2
+        rect m1 [expr {$x0 + 20.14}] [expr {$y - 0.105}] [expr {$x0 + 20.9}] [expr {$y + 0.105}]
 
         # join the gates above and below the row
-        rect m2 [expr {$x0 - 16.49}] [expr {$y + 0.25}] [expr {$x0 + 16.49}] [expr {$y + 0.54}]
-        rect m2 [expr {$x0 - 16.49}] [expr {$y - 0.54}] [expr {$x0 + 16.49}] [expr {$y - 0.25}]
+        rect m2 [expr {$x0 - 12.99}] [expr {$y + 0.25}] [expr {$x0 + 19.99}] [expr {$y + 0.54}]
+        rect m2 [expr {$x0 - 12.99}] [expr {$y - 0.54}] [expr {$x0 + 19.99}] [expr {$y - 0.25}]
     }
     set ya [dict get $rows m7]
     set yb [dict get $rows m8]
+    vwire m2 [expr {$x0 + 3.5}] [expr {$ya + 0.4}] [expr {$yb - 0.4}]
 
-    # connect d1 to the diode stack and every mirror gate
-    vwire m3 [expr {$x0 - 21.0}] [expr {$y0 + 0.77}] $ya
-    rect m2 [expr {$x0 - 21.2}] [expr {$ya - 0.54}] [expr {$x0 - 16.3}] [expr {$ya + 0.54}]
-    cut via2 [expr {$x0 - 21.1}] [expr {$ya - 0.1}] [expr {$x0 - 20.9}] [expr {$ya + 0.1}]
-    rect m3 [expr {$x0 - 21.2}] [expr {$ya - 0.2}] [expr {$x0 - 20.8}] [expr {$ya + 0.2}]
-    vwire m2 $x0 [expr {$ya + 0.4}] [expr {$yb - 0.4}]
+    # place the cascodes
+    place $cascode_diode ${name}_m9 [expr {$x0 - 16.0}] $ya
+    place $cascode_output ${name}_m10 [expr {$x0 - 16.5}] $yb
+    rect m1 [expr {$x0 - 15.31}] [expr {$ya - 0.105}] [expr {$x0 - 13.2}] [expr {$ya + 0.105}]
+    rect m1 [expr {$x0 - 14.81}] [expr {$yb - 0.105}] [expr {$x0 - 13.2}] [expr {$yb + 0.105}]
 
-    # connect out to the output stack
+    # tie d7 to the stack gates
+    rect m1 [expr {$x0 - 14.5}] [expr {$ya - 0.2}] [expr {$x0 - 14.1}] [expr {$ya + 0.2}]
+    rect m2 [expr {$x0 - 14.5}] [expr {$ya - 0.2}] [expr {$x0 - 14.1}] [expr {$ya + 0.54}]
+    rect m2 [expr {$x0 - 14.5}] [expr {$ya + 0.25}] [expr {$x0 - 12.9}] [expr {$ya + 0.54}]
+    cut via1 [expr {$x0 - 14.4}] [expr {$ya - 0.1}] [expr {$x0 - 14.2}] [expr {$ya + 0.1}]
+
+    # connect d1 to the pair, the M9 diode and both cascode gates
+    # The M9 drain pad is widened away from its gate, because alone it is too small at this width.
+    rect m1 [expr {$x0 - 17.7}] [expr {$ya - 0.105}] [expr {$x0 - 16.54}] [expr {$ya + 0.105}]
+    rect m1 [expr {$x0 - 17.7}] [expr {$ya - 0.2}] [expr {$x0 - 17.1}] [expr {$ya + 0.2}]
+    stack [expr {$x0 - 17.4}] $ya m1 m2
+    vwire m3 [expr {$x0 - 21.0}] [expr {$y0 + 0.77}] [expr {$yb + 0.4}]
+    rect m2 [expr {$x0 - 21.2}] [expr {$ya - 0.54}] [expr {$x0 - 15.6}] [expr {$ya + 0.54}]
+    stack [expr {$x0 - 21.0}] $ya m2 m3
+    rect m2 [expr {$x0 - 21.2}] [expr {$yb + 0.25}] [expr {$x0 - 15.11}] [expr {$yb + 0.54}]
+    stack [expr {$x0 - 21.0}] [expr {$yb + 0.4}] m2 m3
+
+    # connect out to the M10 drain
+    rect m1 [expr {$x0 - 18.6}] [expr {$yb - 0.105}] [expr {$x0 - 18.04}] [expr {$yb + 0.105}]
+    rect m1 [expr {$x0 - 19.0}] [expr {$yb - 0.8}] [expr {$x0 - 18.6}] [expr {$yb + 0.105}]
+    stack [expr {$x0 - 18.8}] [expr {$yb - 0.6}] m1 m2
+    hwire m2 [expr {$yb - 0.6}] [expr {$x0 - 22.0}] [expr {$x0 - 18.8}] 0.4
+    stack [expr {$x0 - 22.0}] [expr {$yb - 0.6}] m2 m3
     vwire m3 [expr {$x0 - 22.0}] [expr {$y0 + 0.24}] [expr {$y0 + 9.0}]
-    hwire m2 $yb [expr {$x0 - 22.0}] [expr {$x0 - 17.4}] 0.4
-    stack [expr {$x0 - 22.0}] $yb m2 m3
     stack [expr {$x0 - 22.0}] [expr {$y0 + 9.0}] m3 m4
 
     # tie the substrate and the stack feet to vss
     foreach y [list [expr {$ya - 1.2}] [expr {$ya + 1.5}] [expr {$yb + 1.4}]] {
-        ptap [expr {$x0 - 16.5}] [expr {$x0 + 18.0}] $y
+        ptap [expr {$x0 - 16.5}] [expr {$x0 + 21.3}] $y
     }
-    vwire m1 [expr {$x0 + 17.4}] [expr {$ya - 1.2}] [expr {$y0 + 10.0}]
-    stack [expr {$x0 + 17.4}] [expr {$y0 + 10.0}] m1 m3
+    vwire m1 [expr {$x0 + 20.75}] [expr {$ya - 1.2}] [expr {$y0 + 10.0}]
+    stack [expr {$x0 + 20.75}] [expr {$y0 + 10.0}] m1 m3
 
     # bring the pair gates up
     stack [expr {$x0 - 9.0}] [expr {$y0 + 1.35}] m2 m4
