@@ -33,7 +33,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 layout:
 	mkdir -p build/layout
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/tarq_core.tcl > build/layout/magic.log 2>&1 || (cat build/layout/magic.log; exit 1)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/tarq_core.tcl < /dev/null > build/layout/magic.log 2>&1 || (cat build/layout/magic.log; exit 1)
 	grep -q "wrote .*tarq_core.gds" build/layout/magic.log || (cat build/layout/magic.log; exit 1)
 	tail -n 2 build/layout/magic.log
 
