@@ -37,5 +37,9 @@ layout:
 	grep -q "wrote .*tarq_core.gds" build/layout/magic.log || (cat build/layout/magic.log; exit 1)
 	tail -n 2 build/layout/magic.log
 
+# draw doc/tarq_core.png from the layout
+picture: layout
+	klayout -zz -r layout/picture.py -rd gds=build/layout/tarq_core.gds -rd png=doc/tarq_core.png
+
 clean:
 	rm -rf build
