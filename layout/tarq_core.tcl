@@ -7,11 +7,13 @@ cd $outdir
 units microns
 drc off
 
-# Coordinates are in um and snapped to the 5 nm grid.
+# convert um to a box coordinate
+# Values are rounded to the 5 nm grid, because sums of offsets drift off it in floating point.
 proc um {value} {
     return [format "%.3fum" [expr {round($value * 200.0) / 200.0}]]
 }
 
+# paint rectangles and wires
 proc rect {layer x1 y1 x2 y2} {
     box values [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
         [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
@@ -30,7 +32,8 @@ proc vwire {layer x y1 y2 {width 0.3}} {
         [expr {$x + $half}] [expr {max($y1, $y2) + $half}]
 }
 
-# Vias are painted after all metal, because metal painted later over a cut would replace it.
+# collect the cuts
+# Cuts are painted after all metal, because metal painted later over a cut would replace it.
 set ::cuts {}
 set ::levels {m1 via1 m2 via2 m3 via3 m4 via4 m5}
 
@@ -50,13 +53,14 @@ proc cut {layer x1 y1 x2 y2} {
     lappend ::cuts [list $layer $x1 $y1 $x2 $y2]
 }
 
-# Device cells come from the kit's generators, through their own check.
+# make a device cell through the kit's own parameter check
 proc device {type args} {
     set parameters [magic::gencell_defaults $type sg13g2 [dict create {*}$args]]
     set parameters [sg13g2::${type}_check $parameters]
     return [magic::gencell_makecell sg13g2::$type {*}$parameters]
 }
 
+# place a device cell by its origin
 proc place {cell name x y} {
     load tarq_core
     box values 0 0 0 0
@@ -77,7 +81,7 @@ set unit [device cap_cmim w 30 l 27.7]
 cellname create tarq_core
 load tarq_core
 
-# n-tap strip with contacts along its length
+# draw tap strips with a row of contacts
 proc ntap {x1 x2 y} {
     rect nsd $x1 [expr {$y - 0.25}] $x2 [expr {$y + 0.25}]
     rect m1 $x1 [expr {$y - 0.18}] $x2 [expr {$y + 0.18}]
@@ -218,6 +222,7 @@ set gms {
     {g3 22 vsg v2 v1 s3p s3n}
     {g2 72 v1 vsg v2 s2p s2n}
 }
+puts "tarq_core: drawing the transconductors"
 set pins [dict create]
 foreach entry $gms {
     lassign $entry name x inp inn out sp sn
@@ -227,10 +232,11 @@ foreach entry $gms {
     }
 }
 
-# tail array
+# draw the tail array
 # Half units sit in four rows of six between dummies. Rows 3 and 4 repeat rows 2 and 1 turned about
 # the centre, so every net has its centroid there. Drains meet Metal3 buses in the channels between
 # rows 1 and 2 and between rows 3 and 4, and sources meet the n-tap strips.
+puts "tarq_core: drawing the tail array"
 set tail_top -12.5
 set pitch 11.6
 set rows {
@@ -311,7 +317,7 @@ foreach net $nets {
     }
 }
 
-# channel between the transconductors and the tails
+# route the channel between the transconductors and the tails
 # Verticals from the transconductors are Metal3, verticals from the tails Metal4, and each net has its own Metal2 track.
 hwire m2 -2.4 -101.0 95.0
 set track -4.0
@@ -326,10 +332,11 @@ foreach net $nets {
     set track [expr {$track - 1.0}]
 }
 
-# capacitor array
+# draw the capacitor array
 # C1 (a) and C2 (b) units interleave as a b b a / b a a b / b a a b / a b b a about one centre.
 # Bottom plates share one Metal5 sheet on vsg. The corner and centre top plates of C1 meet through
 # TopMetal2 at the four inner crossings, and the edge pairs of C2 form a TopMetal1 ring through the same crossings.
+puts "tarq_core: drawing the capacitor array"
 set cap_y 85.0
 set cap_pitch_x 35.0
 set cap_pitch_y 32.7
@@ -428,7 +435,8 @@ foreach {name layer x y} $ports {
 
 # write the layout
 select top cell
-puts "tarq_core: [box values] um"
+puts "tarq_core: extent [box values] um"
+cellname delete (UNNAMED)
 writeall force
 gds write tarq_core.gds
 puts "tarq_core: wrote [file join $outdir tarq_core.gds]"
