@@ -19,20 +19,26 @@ def show(name, value, digits=5):
     print(f"{name} = {value:.{digits}g}")
 
 
-def ac():
-    table = measure.read_table(folder() / "ac.txt", ["h"])
+def bandpass(name, extra=()):
+    """Print the bandpass figures of one response table, and return the table."""
+    table = measure.read_table(folder() / f"{name}.txt", ["h", *extra])
     f0, q, peak_db = measure.bandpass_figures(table["scale"], table["h"])
     show("f0_hz", f0)
     show("q", q)
     show("peak_gain_db", peak_db)
+    return table
+
+
+def ac():
+    bandpass("ac")
+
+
+def core():
+    bandpass("core")
 
 
 def ground():
-    table = measure.read_table(folder() / "ground.txt", ["h", "ripple"])
-    f0, q, peak_db = measure.bandpass_figures(table["scale"], table["h"])
-    show("f0_hz", f0)
-    show("q", q)
-    show("peak_gain_db", peak_db)
+    table = bandpass("ground", ["ripple"])
     show("ripple_mv_per_v", 1e3 * measure.magnitude_at(table["scale"], table["ripple"], 1e3))
 
 
@@ -97,7 +103,7 @@ def stab():
 
 
 if __name__ == "__main__":
-    benches = {"ac": ac, "ground": ground, "noise": noise, "stress": stress, "func": func, "stab": stab}
+    benches = {"ac": ac, "core": core, "ground": ground, "noise": noise, "stress": stress, "func": func, "stab": stab}
     if len(sys.argv) != 2 or sys.argv[1] not in benches:
         sys.exit(f"usage: post.py {{{','.join(benches)}}}")
     try:
