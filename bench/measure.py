@@ -350,3 +350,146 @@ def dynamic_range_db(amplitude_peak_mv, input_noise_uv):
     if amplitude_peak_mv <= 0 or input_noise_uv <= 0:
         raise MeasurementError("amplitude and noise must be positive")
     return 20 * math.log10(amplitude_peak_mv / math.sqrt(2) * 1e3 / input_noise_uv)
+
+
+# Transconductor
+
+THERMAL_VOLTAGE_PER_KELVIN = 1.380649e-23 / 1.602176634e-19
+
+
+def uniform_sweep(x, y):
+    """A DC sweep as float arrays, refused unless its input steps are equal and rising."""
+    x = np.asarray(x, float)
+    y = np.asarray(y, float)
+    if x.ndim != 1 or x.shape != y.shape or x.size < 9:
+        raise MeasurementError("sweep is too short or its columns differ in length")
+    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
+        raise MeasurementError("sweep holds a value that is not finite")
+    step = np.diff(x)
+    if np.any(step <= 0) or np.ptp(step) > 1e-6 * step.mean():
+        raise MeasurementError("sweep steps are not equal and rising")
+    if not x[0] < 0 < x[-1]:
+        raise MeasurementError("sweep does not span zero")
+    return x, y
+
+
+def local_slope(x, y, half_width=4):
+    """Slope of a uniform sweep at its inner points, from a least-squares line over 2k+1 points."""
+    x, y = uniform_sweep(x, y)
+    if x.size < 2 * half_width + 3:
+        raise MeasurementError("sweep is shorter than the slope window")
+    offsets = np.arange(-half_width, half_width + 1)
+    weights = offsets / (np.sum(offsets ** 2) * (x[1] - x[0]))
+    return x[half_width:-half_width], np.correlate(y, weights, mode="valid")
+
+
+def slope_at_zero(x, y, half_width=4):
+    """Slope of a sweep at zero input, such as G from Iout(Vd)."""
+    inner, slope = local_slope(x, y, half_width)
+    if not inner[0] < 0 < inner[-1]:
+        raise MeasurementError("zero input lies outside the slope window")
+    return float(np.interp(0.0, inner, slope))
+
+
+def input_offset(x, y):
+    """Input at which the output crosses zero, taking the crossing nearest zero input."""
+    x, y = uniform_sweep(x, y)
+    signs = np.sign(y)
+    crossings = []
+    for k in np.flatnonzero(signs[:-1] * signs[1:] <= 0):
+        if y[k] == y[k + 1]:
+            continue
+        crossings.append(x[k] - y[k] * (x[k + 1] - x[k]) / (y[k + 1] - y[k]))
+    if not crossings:
+        raise MeasurementError("output never crosses zero in the sweep")
+    return float(min(crossings, key=abs))
+
+
+def linear_range(x, y, fall=0.01, half_width=4):
+    """Inputs below and above zero at which the slope has fallen by a fraction from its value at zero.
+
+    Returns (negative, positive), each the first crossing met walking out from zero.
+    """
+    inner, slope = local_slope(x, y, half_width)
+    reference = slope_at_zero(x, y, half_width)
+    if reference <= 0:
+        raise MeasurementError("slope at zero input is not positive")
+    level = (1 - fall) * reference
+    edges = []
+    for side in (np.flatnonzero(inner < 0)[::-1], np.flatnonzero(inner > 0)):
+        low = [k for k in side if slope[k] < level]
+        if not low:
+            raise MeasurementError(f"slope does not fall by {100 * fall:g} % within the sweep")
+        k = low[0]
+        j = k + 1 if inner[k] < 0 else k - 1
+        share = (level - slope[j]) / (slope[k] - slope[j])
+        edges.append(float(inner[j] + share * (inner[k] - inner[j])))
+    return edges[0], edges[1]
+
+
+def characteristic_thd(x, y, amplitude, samples=512, harmonics=15):
+    """THD of the output when a sine of the given peak drives a static characteristic about zero."""
+    x, y = uniform_sweep(x, y)
+    if not 0 < amplitude <= min(-x[0], x[-1]):
+        raise MeasurementError(f"amplitude {amplitude} lies outside the sweep")
+    phase = 2 * math.pi * (np.arange(samples) + 0.5) / samples
+    output = np.interp(amplitude * np.sin(phase), x, y)
+    return thd(phase / (2 * math.pi), output, 1.0, harmonics)
+
+
+def thd_amplitude(x, y, target=0.01, low=0.005, resolution=2e-5):
+    """Input peak amplitude in volts at which the characteristic's THD reaches the target."""
+    x, y = uniform_sweep(x, y)
+    high = min(-x[0], x[-1])
+    amplitude, sweep = amplitude_at_thd(lambda a: characteristic_thd(x, y, a), low, high, target,
+                                        resolution, steps=12)
+    if max(distortion for _, distortion in sweep) < target:
+        raise MeasurementError(f"THD stays under {100 * target:g} % up to {high} V")
+    if amplitude <= low:
+        raise MeasurementError(f"THD is already {100 * target:g} % at {low} V")
+    return amplitude
+
+
+def kappa(transconductance, tail_current, kelvin):
+    """Slope factor from G = kappa Ib / (3 UT) of the diffusor-degenerated pair."""
+    if transconductance <= 0 or tail_current <= 0 or kelvin <= 0:
+        raise MeasurementError("transconductance, tail current and temperature must be positive")
+    return 3 * THERMAL_VOLTAGE_PER_KELVIN * kelvin * transconductance / tail_current
+
+
+def dc_gain_db(transconductance, output_conductance):
+    """G over the output conductance, in dB."""
+    if transconductance <= 0 or output_conductance <= 0:
+        raise MeasurementError("transconductance and output conductance must be positive")
+    return 20 * math.log10(transconductance / output_conductance)
+
+
+def mirror_doublet(frequency, response, floor=0.75):
+    """Pole and zero in Hz of G (1 + s/wz) / (1 + s/wp) fitted to a transconductance response.
+
+    The fit runs from the lowest frequency up to where the magnitude first falls
+    below floor of its value there.
+    """
+    frequency = np.asarray(frequency, float)
+    response = np.asarray(response, complex)
+    if frequency.size < 5 or frequency.shape != response.shape or np.any(np.diff(frequency) <= 0):
+        raise MeasurementError("frequency axis is not strictly rising")
+    if not np.all(np.isfinite(response)) or response[0] == 0:
+        raise MeasurementError("response is missing or not finite")
+    ratio = response / response[0]
+    below = np.flatnonzero(np.abs(ratio) < floor)
+    if below.size == 0:
+        raise MeasurementError(f"response never falls to {floor:g} of its DC value")
+    band = slice(0, below[0])
+    if below[0] < 4:
+        raise MeasurementError("too few points below the mirror pole")
+    # solve H = G + s G/wz - s H/wp for G, G/wz and 1/wp
+    s = 2j * math.pi * frequency[band]
+    basis = np.column_stack([np.ones_like(s), s, -s * response[band]])
+    (gain, lead, tau_pole), *_ = np.linalg.lstsq(np.vstack([basis.real, basis.imag]),
+                                                 np.concatenate([response[band].real, response[band].imag]),
+                                                 rcond=None)
+    tau_zero = lead / gain if gain != 0 else -1.0
+    if not (tau_pole > 0 and tau_zero > 0):
+        raise MeasurementError("fitted pole or zero is not in the left half plane")
+    return 1 / (2 * math.pi * tau_pole), 1 / (2 * math.pi * tau_zero)

@@ -87,8 +87,36 @@ def stab():
         show(figure, margin)
 
 
+def gm():
+    sweep = measure.read_table(folder() / "gm_dc.txt", ["i_small", "i_large", "ib_small", "ib_large", "kelvin"])
+    output = measure.read_table(folder() / "gm_out.txt", ["i_small", "i_large"])
+    response = measure.read_table(folder() / "gm_ac.txt", ["i_small", "i_large"])
+    kelvin = float(np.mean(sweep["kelvin"]))
+    vd = sweep["scale"]
+
+    for size in ("small", "large"):
+        current = sweep[f"i_{size}"]
+        tail = float(np.interp(0.0, vd, sweep[f"ib_{size}"]))
+        g = measure.slope_at_zero(vd, current)
+        gout = -measure.slope_at_zero(output["scale"], output[f"i_{size}"])
+        negative, positive = measure.linear_range(vd, current)
+        pole, zero = measure.mirror_doublet(response["scale"], response[f"i_{size}"])
+        print(f"{size} transconductor at {kelvin - 273.15:.4g} C, tail current {tail * 1e9:.4g} nA")
+        show(f"g_{size}_ns", g * 1e9)
+        show(f"kappa_{size}", measure.kappa(g, tail, kelvin))
+        show(f"ib_{size}_na", tail * 1e9)
+        show(f"linear_{size}_neg_mv", negative * 1e3)
+        show(f"linear_{size}_pos_mv", positive * 1e3)
+        show(f"thd_{size}_mv", measure.thd_amplitude(vd, current) * 1e3)
+        show(f"offset_{size}_mv", measure.input_offset(vd, current) * 1e3)
+        show(f"gout_{size}_ns", gout * 1e9)
+        show(f"gain_{size}_db", measure.dc_gain_db(g, gout))
+        show(f"pole_{size}_hz", pole)
+        show(f"zero_{size}_hz", zero)
+
+
 if __name__ == "__main__":
-    benches = {"ac": ac, "noise": noise, "stress": stress, "func": func, "stab": stab}
+    benches = {"ac": ac, "noise": noise, "stress": stress, "func": func, "stab": stab, "gm": gm}
     if len(sys.argv) != 2 or sys.argv[1] not in benches:
         sys.exit(f"usage: post.py {{{','.join(benches)}}}")
     try:

@@ -9,6 +9,7 @@ import pytest
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "bench"))
 import measure  # noqa: E402
+import post  # noqa: E402
 
 CASES = pathlib.Path(__file__).resolve().parent / "cases"
 STEP = 1e-5
@@ -278,3 +279,176 @@ def test_noise_shares_add_up_to_the_total():
 def test_read_raw_refuses_bad_files(tmp_path, damage):
     with pytest.raises(measure.MeasurementError):
         measure.read_raw(damaged(tmp_path, "noise_small.raw", damage))
+
+
+# Transconductor figures
+
+KELVIN = 300.15
+THERMAL = 1.380649e-23 * KELVIN / 1.602176634e-19
+TAIL = 2.8e-9
+KAPPA = 0.88
+SWEEP = np.linspace(-0.25, 0.25, 1001)
+
+
+def ideal_current(vd, offset=0.0, kappa=KAPPA, tail=TAIL):
+    """Output current of the diffusor-degenerated pair, sinh(x) / (2 + cosh(x))."""
+    x = kappa * (np.asarray(vd) - offset) / THERMAL
+    return tail * np.sinh(x) / (2 + np.cosh(x))
+
+
+def test_ideal_transconductor_known_answer():
+    current = ideal_current(SWEEP)
+    g = measure.slope_at_zero(SWEEP, current)
+    assert g == pytest.approx(KAPPA * TAIL / (3 * THERMAL), rel=1e-3)
+    assert measure.kappa(g, TAIL, KELVIN) == pytest.approx(KAPPA, abs=1e-3)
+    # the slope ratio 3 (2 cosh x + 1) / (2 + cosh x)^2 falls to 0.99 at x = 0.79537
+    negative, positive = measure.linear_range(SWEEP, current)
+    assert positive == pytest.approx(23.38e-3, abs=0.1e-3)
+    assert negative == pytest.approx(-23.38e-3, abs=0.1e-3)
+    assert measure.input_offset(SWEEP, current) == pytest.approx(0.0, abs=1e-6)
+
+
+def test_ideal_transconductor_thd_amplitude():
+    # 1 % THD of sinh(x) / (2 + cosh(x)) at a peak of x = 1.6774, from a 1024-point FFT
+    amplitude = measure.thd_amplitude(SWEEP, ideal_current(SWEEP))
+    assert amplitude == pytest.approx(1.6774 * THERMAL / KAPPA, abs=0.2e-3)
+
+
+def test_characteristic_thd_of_a_cubic():
+    # x - 4 x^3 driven at 0.1 V peak: fundamental 0.097, third harmonic 0.001
+    assert measure.characteristic_thd(SWEEP, SWEEP - 4 * SWEEP ** 3, 0.1) == pytest.approx(0.001 / 0.097, rel=1e-3)
+    assert measure.characteristic_thd(SWEEP, 3 * SWEEP, 0.1) < 1e-6
+
+
+@pytest.mark.parametrize("offset", [1.5e-3, -3e-3])
+def test_offset_moves_the_linear_range(offset):
+    current = ideal_current(SWEEP, offset)
+    assert measure.input_offset(SWEEP, current) == pytest.approx(offset, abs=1e-5)
+    negative, positive = measure.linear_range(SWEEP, current)
+    assert negative == pytest.approx(offset - 23.38e-3, abs=0.15e-3)
+    assert positive == pytest.approx(offset + 23.38e-3, abs=0.15e-3)
+
+
+@pytest.mark.parametrize("near, far", [(4e-3, -10e-3), (-4e-3, 10e-3)])
+def test_offset_takes_the_crossing_nearest_zero(near, far):
+    assert measure.input_offset(SWEEP, (SWEEP - near) * (SWEEP - far)) == pytest.approx(near, abs=1e-5)
+
+
+def test_transconductor_sweeps_refused():
+    current = ideal_current(SWEEP)
+    with pytest.raises(measure.MeasurementError):
+        measure.slope_at_zero(SWEEP[SWEEP > 0], current[SWEEP > 0])
+    uneven = SWEEP.copy()
+    uneven[300] += 1e-4
+    with pytest.raises(measure.MeasurementError):
+        measure.slope_at_zero(uneven, current)
+    garbled = current.copy()
+    garbled[10] = float("nan")
+    with pytest.raises(measure.MeasurementError):
+        measure.linear_range(SWEEP, garbled)
+    with pytest.raises(measure.MeasurementError):
+        measure.input_offset(SWEEP, current + 1e-6)
+    with pytest.raises(measure.MeasurementError):
+        measure.thd_amplitude(SWEEP, 3 * SWEEP)
+    with pytest.raises(measure.MeasurementError):
+        measure.characteristic_thd(SWEEP, current, 0.3)
+    with pytest.raises(measure.MeasurementError):
+        measure.linear_range(SWEEP, 3 * SWEEP)
+
+
+def doublet(frequency, pole, zero, gain=30e-9):
+    s = 2j * math.pi * np.asarray(frequency)
+    return gain * (1 + s / (2 * math.pi * zero)) / (1 + s / (2 * math.pi * pole))
+
+
+@pytest.mark.parametrize("pole, zero", [(110e3, 220e3), (160e3, 430e3)])
+def test_mirror_doublet_known_answer(pole, zero):
+    frequency = np.geomspace(100, 10e6, 201)
+    fitted_pole, fitted_zero = measure.mirror_doublet(frequency, doublet(frequency, pole, zero))
+    assert fitted_pole == pytest.approx(pole, rel=1e-3)
+    assert fitted_zero == pytest.approx(zero, rel=1e-3)
+
+
+def test_mirror_doublet_refuses_bad_responses():
+    frequency = np.geomspace(100, 10e6, 201)
+    with pytest.raises(measure.MeasurementError):
+        measure.mirror_doublet(frequency[:60], doublet(frequency[:60], 110e3, 300e3))
+    response = doublet(frequency, 110e3, 300e3)
+    response[5] = complex("nan")
+    with pytest.raises(measure.MeasurementError):
+        measure.mirror_doublet(frequency, response)
+
+
+def test_dc_gain_and_kappa_refuse_bad_values():
+    assert measure.dc_gain_db(30e-9, 30e-12) == pytest.approx(60.0)
+    with pytest.raises(measure.MeasurementError):
+        measure.dc_gain_db(30e-9, 0.0)
+    with pytest.raises(measure.MeasurementError):
+        measure.kappa(30e-9, -2.8e-9, KELVIN)
+
+
+def write_columns(path, scale, columns):
+    """A table in the layout of ngspice's wrdata with wr_singlescale and wr_vecnames."""
+    names, data = [scale[0]], [scale[1]]
+    for name, values in columns:
+        values = np.asarray(values)
+        if np.iscomplexobj(values):
+            names += [name, name]
+            data += [values.real, values.imag]
+        else:
+            names.append(name)
+            data.append(values)
+    rows = [" ".join(f"{value:.10e}" for value in row) for row in np.column_stack(data)]
+    path.write_text(" ".join(names) + "\n" + "\n".join(rows) + "\n")
+
+
+def write_gm_run(folder):
+    level = np.linspace(-0.02, 0.02, 21)
+    frequency = np.geomspace(100, 10e6, 201)
+    write_columns(folder / "gm_dc.txt", ("v-sweep", SWEEP), [
+        ("i_small", ideal_current(SWEEP, 1e-3)), ("i_large", ideal_current(SWEEP, -2e-3, tail=2 * TAIL)),
+        ("ib_small", np.full(SWEEP.size, TAIL)), ("ib_large", np.full(SWEEP.size, 2 * TAIL)),
+        ("kelvin", np.full(SWEEP.size, KELVIN))])
+    write_columns(folder / "gm_out.txt", ("v-sweep", level), [
+        ("i_small", -30e-12 * level), ("i_large", -60e-12 * level)])
+    write_columns(folder / "gm_ac.txt", ("frequency", frequency), [
+        ("i_small", doublet(frequency, 110e3, 300e3)), ("i_large", doublet(frequency, 160e3, 400e3))])
+
+
+def printed_figures(text):
+    return {name: float(value) for name, value in
+            (line.split(" = ") for line in text.splitlines() if " = " in line)}
+
+
+def test_gm_bench_figures(tmp_path, monkeypatch, capsys):
+    write_gm_run(tmp_path)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    post.gm()
+    figures = printed_figures(capsys.readouterr().out)
+    g = KAPPA * TAIL / (3 * THERMAL)
+    assert figures["g_small_ns"] == pytest.approx(g * 1e9, rel=2e-3)
+    assert figures["g_large_ns"] == pytest.approx(2 * g * 1e9, rel=2e-3)
+    assert figures["kappa_large"] == pytest.approx(KAPPA, abs=2e-3)
+    assert figures["offset_small_mv"] == pytest.approx(1.0, abs=0.01)
+    assert figures["offset_large_mv"] == pytest.approx(-2.0, abs=0.01)
+    assert figures["linear_small_pos_mv"] == pytest.approx(24.38, abs=0.15)
+    assert figures["linear_large_neg_mv"] == pytest.approx(-25.38, abs=0.15)
+    assert figures["gain_small_db"] == pytest.approx(20 * math.log10(g / 30e-12), abs=0.02)
+    assert figures["pole_small_hz"] == pytest.approx(110e3, rel=1e-3)
+    assert figures["pole_large_hz"] == pytest.approx(160e3, rel=1e-3)
+    assert figures["thd_small_mv"] > 45
+
+
+@pytest.mark.parametrize("damage", ["garbled", "missing"])
+def test_gm_bench_refuses_bad_runs(tmp_path, monkeypatch, damage):
+    write_gm_run(tmp_path)
+    if damage == "missing":
+        (tmp_path / "gm_ac.txt").unlink()
+    else:
+        table = tmp_path / "gm_dc.txt"
+        lines = table.read_text().splitlines()
+        lines[400] = lines[400].replace("e-", "x-", 1)
+        table.write_text("\n".join(lines) + "\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(measure.MeasurementError):
+        post.gm()
