@@ -1,6 +1,5 @@
 * TARQ bench fixture
 .include $ROOT/design/tarq.sp
-.include $ROOT/design/tarq_core.sp
 .include $ROOT/design/tarq_bias.sp
 
 * PTAT reference current

@@ -39,8 +39,6 @@ XLF30 vdd vbp vbp tarq_trim_leg
 XLF31 vdd vbp vbp tarq_trim_leg
 XLF32 vdd vbp vbp tarq_trim_leg
 XLF33 vdd vbp vbp tarq_trim_leg
-XLF34 vdd vbp vbp tarq_trim_leg
-XLF35 vdd vbp vbp tarq_trim_leg
 
 * Each group is switched in its drains, not its gates. A leg with its gate at vdd still
 * leaks a few percent of its on current at ff and 70 C, where vbp is only 0.13 V below vdd.
