@@ -85,3 +85,53 @@ fingers of 0.5 um, the width of a reference leg, and the same code drifts by
 0.45 % between 27 C and fast_hot. The process spread of the untrimmed centre
 grew to +13 % at ff with bcs capacitors (code 2 chosen) and -10 % at ss with wcs
 capacitors (code 12), both inside the trim range.
+
+Systematic offset of the transconductor
+---------------------------------------
+
+With zero input and the output held at 0.48 V, one transconductor gave
+-66 pA (one tail unit a side) and -117 pA (two a side), about 2 mV at the
+input (gm bench at tt, schematic, on the first-cut mirror). Sweeping the held
+output showed the cause: the diode of the NMOS mirror sits at 0.16 V, and
+between 0.16 V and 0.48 V the current of the output stack rose by 64 pA, while
+M2's own current moved by 1.7 pA. The halo implants give even a 30 um stack
+that much drain-voltage dependence.
+
+Each side of the mirror now has a cascode (M9 as a diode on top of the M7
+stack, M10 gated from it on top of the M8 stack), which holds the top of the
+output stack at the diode's voltage and costs no current. M10 is longer than
+M9 because at fast_hot the stack's gate sits only 80 mV above vss and M9 leaves
+saturation, and the longer M10 takes the small size's offset there from 2.8 mV
+to 1.9 mV. Longer cascodes closed it further but pulled the mirror pole under
+100 kHz. At tt the offset is now 0.06 mV and 0.04 mV, and the DC gain rose
+from 45 dB to 64 dB (gm bench, schematic).
+
+Centre frequency after the cascodes and the extraction
+-------------------------------------------------------
+
+The cascoded mirror and the two-finger input devices lowered G by 4.4 % (the
+mirror's excess current had been inflating it), and the drawn core adds about
+1 % of wiring capacitance on v1 and v2. Code 8 then gave 945 Hz at tt on the
+extracted core (``signoff sim signoff/tarq.toml ac --corner tt``). The
+reference now has 34 fixed legs instead of 36, which raises every mirrored
+current by 4.9 % and gives 990 Hz at tt on the extracted core. The LSB leg is
+then 0.029 of the fixed part, so the largest trim step stays under 3 %.
+
+Drawing the core
+----------------
+
+These faults were met while the layout script was brought to a clean DRC and
+LVS (``signoff run signoff/tarq_core.toml``):
+
+- Two tail rows that share a bus channel had their drain strips in the same
+  column, which shorted drains of different transconductors (M2.b, M3.b and an
+  LVS short). Rows 2 and 4 now take their drains from the right-hand pad,
+  which is also what turning those rows about the centre gives.
+- The gate drop vias of the input pairs sat 8 um from the pair centre and
+  violated Metal2 spacing to the source and drain strips (M2.b). They now sit
+  at 9 um.
+- The kit's generator draws a MOS with one gate contact 0.095 um off its gate
+  centre, so those devices are placed 0.095 um back.
+- The l = 1 um and l = 3 um cascodes have 0.26 um Metal1 pads, not the 0.3 um
+  of the long devices, so strips that ended on the assumed pad edge left d7
+  open (M1.d, M1.b, LVS split of d7). The strips now overlap the pads.

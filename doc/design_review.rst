@@ -77,8 +77,9 @@ built (G1 to G5).
      - The leak bench at 70 C at every corner.
    * - R8
      - At the centre v1 equals vin, so the filter reaches 1 % THD well above
-       the transconductor's 60 mV. A search bracketed near 60 mV never finds
-       the crossing.
+       the 50 mV peak at which one transconductor's output current reaches
+       1 % (gm bench at tt, schematic, both sizes). A search bracketed near
+       one transconductor's figure never finds the crossing.
      - minor
      - A coarse sweep from 20 mV to 300 mV at the filter's own centre, then
        bisection in the first bracket, with every point printed.
@@ -89,10 +90,10 @@ built (G1 to G5).
        every row on the schematic.
      - major
      - The core gets its own configuration of kind analog (DRC, LVS and
-       extraction) when it is drawn, and the tarq benches then simulate its
-       extracted netlist. Until then the pending list says that every binding
-       row is judged on the schematic.
-     - Not built yet, listed as pending.
+       extraction), and every channel bench simulates its extracted netlist.
+     - ``signoff run signoff/tarq_core.toml`` (drc, lvs, pex, core_q at three
+       corners) and every binding row of ``signoff run signoff/tarq.toml``,
+       whose cells.spice holds tarq_core extracted by Magic.
    * - S2
      - The leak bench held one unit leg, but the bit 3 group has eight, so a
        leg that passes alone can fail as a group.
@@ -110,6 +111,27 @@ built (G1 to G5).
        (sg13_hv_pmos) gated by its trim pin. An off group's legs then carry
        no current into vbp, and the thick oxide has no gate tunnelling.
      - The leak bench.
+   * - V2
+     - G1's two tail units sat at positions 3 and 10 of the row, symmetric
+       about the middle but with their centroids 7 units apart, so a linear
+       gradient shifts G1 against itself and moves the peak gain.
+     - minor
+     - Every tail unit is split into two halves of three fingers. The 24
+       halves sit in four rows whose lower two are the upper two turned about
+       the centre, so every side of every transconductor, G1 and G4 included,
+       has its centroid at the centre of the array.
+     - LVS of the drawn core, and the q and peak_gain rows with mismatch on
+       its extraction.
+   * - V3
+     - One transconductor gave -66 pA (G1 size) and -117 pA (G2 size) at zero
+       input, about 2 mV at the input, because its NMOS mirror carried 4.7 %
+       more current at the output's 0.48 V than at the diode's 0.16 V.
+     - minor
+     - A cascode on each side of the mirror holds the top of the output stack
+       at the diode's voltage. The offset is now 0.06 mV and 0.04 mV at tt
+       and at most 1.9 mV at fast_hot, and the DC gain rose from 45 dB to
+       64 dB at tt.
+     - The gm bench, which prints each size's offset at every corner it runs.
    * - V4
      - The design note on the false operating point blamed the simulator. The
        state with vsg at 0.22 V and vbp near vdd is the channel's own state
@@ -119,6 +141,16 @@ built (G1 to G5).
      - The note is corrected. The guard against a transient operating point
        stays in the searches.
      - Row function_late_bias (PTAT current 1 ms after the supply, at tt).
+   * - V5
+     - One transconductor's slope fell 1 % at about 20 mV and its output
+       current reached 1 % THD at 47 mV, narrower than the plan's figures.
+     - minor
+     - Each input device is now two 2 um fingers, the width of a diffusor,
+       which brings the range near the ideal characteristic (slope down 1 %
+       at -23.8 mV and +24.0 mV, 1 % THD at 50.4 mV, small size at tt,
+       schematic). The model is to take the measured characteristic from the
+       gm bench, and R8 quotes the measured figure.
+     - The gm bench at every corner it runs; the model bench once it is built.
    * - V6
      - A 2 ms window cannot part 1 kHz from the 9th and 10th harmonics of
        105 Hz that the saturated G1 makes, so the blocker alone reads up to
