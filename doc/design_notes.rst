@@ -94,7 +94,7 @@ With zero input and the output held at 0.48 V, one transconductor gave
 input (gm bench at tt, schematic, on the first-cut mirror). Sweeping the held
 output showed the cause: the diode of the NMOS mirror sits at 0.16 V, and
 between 0.16 V and 0.48 V the current of the output stack rose by 64 pA, while
-M2's own current moved by 1.7 pA. The halo implants give even a 30 um stack
+M2's own current moved by 1.7 pA. In the kit's models even a 30 um stack has
 that much drain-voltage dependence.
 
 Each side of the mirror now has a cascode (M9 as a diode on top of the M7
