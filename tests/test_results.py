@@ -1,0 +1,94 @@
+"""Results table tests"""
+
+import pathlib
+import sys
+
+import pytest
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "bench"))
+import results  # noqa: E402
+
+EXTRACTED = """* The cells of bench ac
+* tarq_core, extracted by Magic
+.subckt tarq_core vdd vss
+X0 a b c d sg13_lv_nmos w=1u l=1u
+.ends tarq_core
+
+* tarq_vsg
+.subckt tarq_vsg vdd vss
+.ends tarq_vsg
+"""
+
+SCHEMATIC = """* The cells of bench ac
+* tarq_core
+.subckt tarq_core vdd vss
+.ends tarq_core
+"""
+
+
+def bench_runs(folder, *texts):
+    for index, text in enumerate(texts):
+        run = folder / f"run{index}"
+        run.mkdir(parents=True)
+        (run / "cells.spice").write_text(text)
+    return folder
+
+
+def test_label_of_an_extracted_core(tmp_path):
+    assert results.source_label(bench_runs(tmp_path / "ac", EXTRACTED, EXTRACTED)) == \
+        "extracted core, schematic periphery"
+
+
+def test_label_of_a_schematic_run(tmp_path):
+    assert results.source_label(bench_runs(tmp_path / "ac", SCHEMATIC)) == "schematic"
+
+
+@pytest.mark.parametrize("order", [(EXTRACTED, SCHEMATIC), (SCHEMATIC, EXTRACTED)])
+def test_runs_that_disagree_fail(tmp_path, order):
+    with pytest.raises(results.ResultsError):
+        results.source_label(bench_runs(tmp_path / "ac", *order))
+
+
+def test_missing_and_empty_cells_fail(tmp_path):
+    (tmp_path / "ac" / "run0").mkdir(parents=True)
+    with pytest.raises(results.ResultsError):
+        results.source_label(tmp_path / "ac")
+    with pytest.raises(results.ResultsError):
+        results.source_label(bench_runs(tmp_path / "dc", "* nothing here\n"))
+
+
+def test_garbled_table_fails(tmp_path):
+    path = tmp_path / "table.md"
+    path.write_text("| Row | Limit |\n| a | b |\n")
+    with pytest.raises(results.ResultsError):
+        results.read_markdown(path)
+    path.write_text("| Row | Limit |\n|---|---|\n| a |\n")
+    with pytest.raises(results.ResultsError):
+        results.read_markdown(path)
+
+
+def test_results_line(tmp_path):
+    config = tmp_path / "try.toml"
+    config.write_text('[[spec]]\nname = "q"\nfigure = "ac.q"\nmin = 1.7\nabout = "quality factor"\n')
+    run = tmp_path / "run"
+    (run / "spec").mkdir(parents=True)
+    (run / "spec" / "table.md").write_text(
+        "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n|---|---|---|---|---|---|---|---|\n"
+        "| quality factor | at least 1.7 | 1.9 |  | slow_cold | 1.9 | 2.1 | met |\n")
+    (run / "spec" / "values.csv").write_text("row,where,value,unit,netlist\nq,tt,2.05,,schematic\n"
+                                             "q,slow_cold,1.9,,schematic\n")
+    bench_runs(run / "spec" / "ac", EXTRACTED)
+    lines = results.results(config, run)
+    assert lines[-1] == "| q | at least 1.7 | 2.05 | 1.9 | slow_cold | met | extracted core, schematic periphery |"
+
+
+def test_unknown_row_fails(tmp_path):
+    config = tmp_path / "try.toml"
+    config.write_text('[[spec]]\nname = "q"\nfigure = "ac.q"\nmin = 1.7\nabout = "quality factor"\n')
+    run = tmp_path / "run"
+    (run / "spec").mkdir(parents=True)
+    (run / "spec" / "table.md").write_text("| Row | Limit | Worst | Where | Status |\n|---|---|---|---|---|\n"
+                                           "| gain | at least 0 | 1 | tt | met |\n")
+    (run / "spec" / "values.csv").write_text("row,where,value,unit,netlist\n")
+    with pytest.raises(results.ResultsError):
+        results.results(config, run)
