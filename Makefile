@@ -2,7 +2,7 @@
 
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := ac trim noise thd stress idle leak func stab dr
+BENCHES := ac ground trim noise thd stress idle leak func stab dr gm
 
 .PHONY: setup tt test signoff crossings layout picture lock clean
 
@@ -10,7 +10,7 @@ setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
 # run every bench once at the typical corner and print its figures
-tt: setup
+tt: setup layout
 	@for bench in $(BENCHES); do \
 		echo "== $$bench at tt"; \
 		signoff sim signoff/tarq.toml $$bench --corner tt || exit 1; \
@@ -19,14 +19,14 @@ tt: setup
 test: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup
+signoff: setup layout
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		signoff run $$config || exit 1; \
 	done
 
 # run the shortest bench of each block at the crossings of the ranges, outside CI
-crossings:
+crossings: layout
 	bench/crossings.sh
 
 lock:
