@@ -22,3 +22,8 @@ Rtrim3 bit3 trim3 1k
 Rtrim2 bit2 trim2 1k
 Rtrim1 bit1 trim1 1k
 Rtrim0 bit0 trim0 1k
+
+* start the DC solution at signal ground
+* A mismatch sample at slow_cold failed gmin and source stepping without it, and
+* ngspice's fallback to a transient operating point rested in the unbiased state.
+.nodeset v(vsg)={0.4*vdd}

@@ -1,6 +1,7 @@
 """TARQ measurements"""
 
 import math
+import re
 
 import numpy as np
 
@@ -78,6 +79,18 @@ def read_raw(path):
     if not np.all(np.isfinite(table)):
         raise MeasurementError(f"{path}: a value is not finite")
     return [(name, table[:, k]) for k, name in enumerate(names)]
+
+
+def check_log(text):
+    """Refuse an ngspice log that reports an error or a failed operating point.
+
+    A DC solution that falls back to a transient one can rest in the channel's
+    unbiased state, which gives a plausible response that is wrong.
+    """
+    failure = re.search(r"(?im)^(error|.*simulation interrupted|.*timestep too small|.*no such"
+                        r"|note: transient op started)", text)
+    if failure:
+        raise MeasurementError(f"ngspice reported: {failure.group(0).strip()}")
 
 
 def resample(time, value, step):

@@ -136,6 +136,10 @@ if __name__ == "__main__":
     if len(sys.argv) != 2 or sys.argv[1] not in benches:
         sys.exit(f"usage: post.py {{{','.join(benches)}}}")
     try:
+        log = folder() / "run.log"
+        if not log.is_file():
+            raise measure.MeasurementError(f"no ngspice log in {folder()}")
+        measure.check_log(log.read_text())
         benches[sys.argv[1]]()
     except measure.MeasurementError as error:
         sys.exit(f"post {sys.argv[1]}: {error}")

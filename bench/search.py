@@ -53,10 +53,11 @@ def simulate(deck, tag, params=None, temp=None, vdd=None):
                             env=dict(os.environ, ROOT=str(ROOT)))
     log = result.stdout + result.stderr
     (folder / "run.log").write_text(log)
-    # a DC solution that fell back to a transient one can rest in a false state
-    failed = re.search(r"(?im)^(error|.*simulation interrupted|.*timestep too small|.*no such"
-                       r"|note: transient op started)", log)
-    if result.returncode != 0 or failed:
+    try:
+        measure.check_log(log)
+    except measure.MeasurementError as error:
+        raise SimulationError(f"{tag}: {error}, see {folder / 'run.log'}") from error
+    if result.returncode != 0:
         raise SimulationError(f"{tag}: ngspice failed, see {folder / 'run.log'}")
     return folder
 

@@ -470,3 +470,17 @@ def test_gm_bench_refuses_bad_runs(tmp_path, monkeypatch, damage):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(measure.MeasurementError):
         post.gm()
+
+
+# ngspice logs
+
+def test_check_log_passes_a_clean_run():
+    measure.check_log("Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n")
+
+
+@pytest.mark.parametrize("line", ["Note: Transient op started", "Error: no such vector h",
+                                  "doAnalyses: TRAN:  Timestep too small; time = 1e-3",
+                                  "Simulation interrupted due to error!"])
+def test_check_log_refuses_a_failed_run(line):
+    with pytest.raises(measure.MeasurementError):
+        measure.check_log(f"Circuit: tarq\n{line}\n")
