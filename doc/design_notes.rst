@@ -49,8 +49,9 @@ Signal-ground follower without a dominant pole
 Above about 160 Hz C1 and C2 look resistive from vsg, because they return to the
 high-impedance nodes v1 and v2. With the core as its only load, the vsg
 follower's loop gain stayed flat near 21 dB and never crossed unity (block). A
-2 pF cap_cmim from vsg to vss now sets the dominant pole, and the stab bench
-reads a phase margin of 86 degrees at every corner.
+2 pF cap_cmim from vsg to vss set the dominant pole, and the stab bench read
+a phase margin of 86 degrees at every corner. That follower was later replaced
+by the two-stage follower described below, which has no load capacitor.
 
 False operating point at trim code 11
 -------------------------------------
@@ -135,3 +136,49 @@ LVS (``signoff run signoff/tarq_core.toml``):
 - The l = 1 um and l = 3 um cascodes have 0.26 um Metal1 pads, not the 0.3 um
   of the long devices, so strips that ended on the assumed pad edge left d7
   open (M1.d, M1.b, LVS split of d7). The strips now overlap the pads.
+
+A signal ground that followed the input
+---------------------------------------
+
+C1 and C2 return their signal current into vsg, and the one-stage follower had
+an output impedance near 4.25 MOhm at 1 kHz, so vsg carried 0.29 of the input.
+Every bench hung its source on vsg, which hid it. With the source on a quiet
+0.4 vdd (the ground bench), the channel read f0 941 Hz, Q 1.63 and a peak gain
+of -2.17 dB at tt (schematic).
+
+The follower is now two-stage. A PMOS pair with self-cascode NMOS mirror
+(12 nA) drives an NMOS sink of the same current density (15 nA against a PMOS
+source from vbp), with a 2 pF Miller capacitor behind an rhigh nulling
+resistor. The output impedance is about 220 kOhm at 1 kHz (block run), and the
+ground bench reads Q 2.05, a peak gain of +0.26 dB and 18 mV of vsg ripple per
+volt of input at tt (``signoff sim signoff/tarq.toml ground --corner tt``,
+extracted core, schematic periphery). The supply current rose from 60 nA to
+74.7 nA at tt, with the bias change below included.
+
+These faults were met on the way (block runs, schematic):
+
+- A nulling resistor under 1/gm2 leaves the right-half-plane zero in the loop:
+  3.7 MOhm with 1 pF gave 53 degrees at tt and 37 degrees at fast_hot.
+- A resistor far above 1/gm2 lifts the loop gain back towards unity past the
+  zero: 7.4 MOhm read 46 to 60 degrees at slow_cold. The resistor is 5.9 MOhm
+  (7 bends) with 2 pF.
+- A plain NMOS sink (w 8 um, l 5 um) pulled vsg to 0.02 V at fast_hot, and a
+  single long one left x at 0.1 V with 1 mV to 2.7 mV of offset. The sink is
+  now a self-cascode copy of the mirror diode at 2.5 times its size.
+- With 15 nA in the first stage and 12 nA in the second, ngspice stopped with
+  'timestep too small' near the end of power-up in 4 of 9 idle and func runs
+  at tt and slow_cold. The swap to 12 nA and 15 nA passes all of them. No root
+  cause was found, and small edits of other sizes flipped the result, so the
+  power-up benches stay the first place to look after any change here.
+
+A mismatch sample that fell back to a transient operating point
+---------------------------------------------------------------
+
+On the extracted core, sample 12 of the ac bench at slow_cold read f0 218 Hz,
+Q 2.41 and -4.8 dB. ngspice's DC solve had failed gmin and source stepping,
+and its fallback to a transient operating point rested in the unbiased state.
+With a nodeset of vsg at 0.4 vdd the same sample converges through gmin
+stepping and reads 885 Hz, Q 1.98 and +0.43 dB. The bench fixture now sets that
+nodeset, and every post script refuses a run whose log reports a transient
+operating point, so such a sample fails instead of printing a wrong figure.
+
