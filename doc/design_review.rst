@@ -111,6 +111,17 @@ built (G1 to G5).
        (sg13_hv_pmos) gated by its trim pin. An off group's legs then carry
        no current into vbp, and the thick oxide has no gate tunnelling.
      - The leak bench.
+   * - V1
+     - vsg is a 4.25 MOhm node at 1 kHz and carries 0.29 of the input,
+       because C1 and C2 return their current into it. With the source on a
+       quiet 0.4 vdd, as a bank's shared preamplifier drives it, the channel
+       read Q 1.63 and -2.17 dB at tt.
+     - major
+     - A two-stage Miller follower with an rhigh nulling resistor (G1 to G5
+       below). The ground bench reads Q 2.05, +0.26 dB and 18 mV of ripple
+       per volt at tt (extracted core, schematic periphery).
+     - Rows ground_q (with 20 samples) and ground_peak_gain at every corner,
+       and vsg_stability.
    * - V2
      - G1's two tail units sat at positions 3 and 10 of the row, symmetric
        about the middle but with their centroids 7 units apart, so a linear
@@ -175,4 +186,46 @@ built (G1 to G5).
      - note
      - None yet. The trim is to be re-centred if the drawn core moves f0 up.
      - The trim bench at every corner and at the crossings.
+   * - G1
+     - The proposed two-stage follower left the node x out of its second
+       pole. With 0.6 pF of core gates on vsg its phase margin was 53 to
+       58 degrees at the corners, and the right-half-plane zero sat near
+       62 kHz.
+     - major
+     - An rhigh nulling resistor of 5.9 MOhm in series with a 2 pF Miller
+       capacitor. The stab bench reads 101 degrees at tt, 79 at slow_cold and
+       82 at fast_hot (extracted core, schematic periphery).
+     - Row vsg_stability at every corner, and the planted fault that wires
+       one Miller unit past the resistor.
+   * - G2
+     - The second stage's gm was 1.5 times lower than estimated, so the
+       output impedance at 1 kHz was 140 kOhm and the ripple 1.2 %, not 0.8 %.
+     - minor
+     - gm2 and the output impedance were taken from block runs (220 kOhm at
+       1 kHz). The ground bench prints the ripple per volt at 1 kHz.
+     - The ground bench at every corner.
+   * - G3
+     - Once vsg is stiff its noise (about 85 uV from 100 Hz to 10 kHz, half
+       from the divider) reaches v1 whenever the source is on a quiet
+       reference, and no bench read it.
+     - minor
+     - None in the circuit. A noise run of the channel with the quiet
+       reference (schematic, at tt, not kept in the project) put the vsg
+       share at under 2 uV of the output total, with the first stage at 12 nA
+       or 15 nA alike.
+     - Not covered by a project bench. The noise bench reads against vsg.
+   * - G4
+     - The follower draws 27 nA against the plan's 25 nA line.
+     - note
+     - The total stays at 74.7 nA at tt against the 100 nA limit, because the
+       core draws less than the plan's estimate.
+     - Row supply_current.
+   * - G5
+     - The proposal called the core a resistive load on vsg. With a quiet
+       reference it is G(1 + j) at 1 kHz and about C/2 below the centre, and
+       with the source on vsg only the gate parasitics remain.
+     - note
+     - The stab bench opens the loop with the real core attached, so it sees
+       whichever load applies.
+     - The stab bench.
 
