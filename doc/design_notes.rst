@@ -182,3 +182,66 @@ stepping and reads 885 Hz, Q 1.98 and +0.43 dB. The bench fixture now sets that
 nodeset, and every post script refuses a run whose log reports a transient
 operating point, so such a sample fails instead of printing a wrong figure.
 
+
+Crossings of the ranges
+-----------------------
+
+``make crossings`` runs the shortest bench of each block at four crossings of
+the supply, temperature and passive ranges, with the nominal device of every
+mismatch row. It was run once, on the drawn core (extracted core, schematic
+periphery), at the revision that added the stiff signal ground. No crossing run
+was made on the schematic core, because the core was drawn first. Every row
+that applies was met, and no block stopped working.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ff, 1.08 V, 70 C, fast passives
+     - ss, 1.08 V, 0 C, fast passives
+     - ff, 1.32 V, 70 C, slow passives
+     - ss, 1.32 V, 70 C, slow passives
+   * - ac f0 (Hz), q, peak gain (dB)
+     - 1095, 2.03, +0.07
+     - 1092, 2.03, +0.19
+     - 912, 2.02, +0.05
+     - 901, 2.02, +0.15
+   * - ground q, peak gain (dB), ripple (mV/V)
+     - 2.05, +0.13, 16.7
+     - 2.06, +0.29, 14.9
+     - 2.04, +0.10, 21.2
+     - 2.04, +0.24, 19.9
+   * - trim code, f0 (Hz)
+     - 4, 1000
+     - 4, 997
+     - 12, 1007
+     - 12, 997
+   * - stab vsg, output (deg)
+     - 81.5, 83.2
+     - 89.7, 83.3
+     - 104.9, 83.4
+     - 104.0, 83.2
+   * - func tone gain (dB)
+     - -0.48
+     - -0.31
+     - -0.54
+     - -0.57
+   * - idle (nA)
+     - 88.6
+     - 70.9
+     - 84.2
+     - 83.3
+   * - leak ratio at 70 C
+     - 0.0142
+     - 0.0022
+     - 0.0141
+     - 0.0023
+   * - stress rise (dB), recovery (cycles)
+     - -5.40, 1.7
+     - -6.53, 1.9
+     - -4.56, 1.5
+     - not run
+
+The supply current is a row at tt alone, and the crossings read it at other
+supplies and temperatures for information. The stress bench runs at the first
+three crossings only, because it is the longest.
