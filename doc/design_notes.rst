@@ -189,7 +189,7 @@ Crossings of the ranges
 ``make crossings`` runs the shortest bench of each block at four crossings of
 the supply, temperature and passive ranges, with the nominal device of every
 mismatch row. It was run once, on the drawn core (extracted core, schematic
-periphery), at the revision that added the stiff signal ground. No crossing run
+periphery), at revision 7a26845, which added the stiff signal ground. No crossing run
 was made on the schematic core, because the core was drawn first. Every row
 that applies was met, and no block stopped working.
 
