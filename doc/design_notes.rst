@@ -245,3 +245,37 @@ that applies was met, and no block stopped working.
 The supply current is a row at tt alone, and the crossings read it at other
 supplies and temperatures for information. The stress bench runs at the first
 three crossings only, because it is the longest.
+
+Schematic against extracted core
+--------------------------------
+
+The table compares the channel with the core on its schematic (``signoff sim
+signoff/tarq.toml BENCH --corner CORNER --schematic``) and on Magic's extraction
+of the drawn core (the same without ``--schematic``), for the ac and noise
+benches at code 8 with the nominal device, at revision 60f5c04. The periphery
+is on its schematic in both. The drawn core adds about 1 % of wiring
+capacitance on v1 and v2, which lowers f0 by 1.5 %, and raises Q by about 1 %.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - f0 (Hz), schematic / extracted
+     - Q, schematic / extracted
+     - peak gain (dB), schematic / extracted
+     - output noise (uV rms), schematic / extracted
+   * - tt
+     - 1005.9 / 990.3
+     - 2.009 / 2.027
+     - +0.10 / +0.17
+     - 122.1 / 121.8
+   * - slow_cold
+     - 911.3 / 898.6
+     - 2.006 / 2.022
+     - +0.09 / +0.15
+     - 112.7 / 112.4
+   * - fast_hot
+     - 1128.6 / 1109.0
+     - 2.008 / 2.027
+     - +0.02 / +0.09
+     - 135.1 / 134.7
