@@ -2,6 +2,7 @@
 
 import csv
 import pathlib
+import statistics
 import sys
 import tomllib
 
@@ -73,6 +74,54 @@ def source_label(bench_folder):
     return labels.pop()
 
 
+def typical_value(values):
+    """The figure at tt, or the range of its mismatch samples there."""
+    words = [(value["where"].split(), value["value"]) for value in values]
+    nominal = [figure for where, figure in words if where[:1] == ["tt"] and "sample" not in where]
+    if len(nominal) == 1:
+        return nominal[0]
+    samples = [float(figure) for where, figure in words if where[:2] == ["tt", "sample"]]
+    if nominal or not samples:
+        return "" if not nominal else " / ".join(nominal)
+    return f"{min(samples):.5g} to {max(samples):.5g} ({len(samples)} samples)"
+
+
+def spread(bench_folder, names):
+    """Least, greatest and standard deviation of figures over each corner's mismatch samples.
+
+    Reads the "name = value" lines that the post script printed in every
+    CORNER_sample_N run folder. Returns {corner: {name: (least, greatest, sigma)}}.
+    """
+    samples = {}
+    for folder in sorted(bench_folder.glob("*_sample_*")):
+        corner = folder.name.rsplit("_sample_", 1)[0]
+        try:
+            text = (folder / "post.log").read_text()
+        except OSError as error:
+            raise ResultsError(f"cannot read the figures of {folder}: {error}") from error
+        figures = {}
+        for line in text.splitlines():
+            name, _, value = line.partition(" = ")
+            if name in names:
+                try:
+                    figures[name] = float(value)
+                except ValueError as error:
+                    raise ResultsError(f"{folder}: unparsed figure {line!r}") from error
+        if set(figures) != set(names):
+            raise ResultsError(f"{folder}: figures missing from {sorted(names)}")
+        samples.setdefault(corner, []).append(figures)
+    if not samples:
+        raise ResultsError(f"{bench_folder}: no mismatch samples")
+    table = {}
+    for corner, runs in samples.items():
+        table[corner] = {}
+        for name in names:
+            values = [run[name] for run in runs]
+            sigma = statistics.stdev(values) if len(values) > 1 else 0.0
+            table[corner][name] = (min(values), max(values), sigma)
+    return table
+
+
 def results(config, run):
     """Lines of the results table of one sign-off run."""
     rows = spec_rows(config)
@@ -90,12 +139,22 @@ def results(config, run):
         if row is None:
             raise ResultsError(f"table row {entry['Row']!r} is in no configuration")
         bench = row["figure"].split(".")[0]
-        typical = [value["value"] for value in values if value["row"] == row["name"] and value["where"] == "tt"]
+        typical = typical_value([value for value in values if value["row"] == row["name"]])
         unit = f" ({row['unit']})" if row.get("unit") else ""
         stretch = ", stretch" if row.get("stretch") else ""
         source = source_label(run / "spec" / bench) if (run / "spec" / bench).is_dir() else "no run"
-        lines.append(f"| {row['name']}{unit}{stretch} | {entry['Limit']} | {typical[0] if typical else ''} "
+        lines.append(f"| {row['name']}{unit}{stretch} | {entry['Limit']} | {typical} "
                      f"| {entry['Worst']} | {entry['Where']} | {entry['Status']} | {source} |")
+    return lines
+
+
+def spread_lines(run, bench="ac", names=("f0_hz", "q", "peak_gain_db")):
+    """Lines of the mismatch spread table of one bench."""
+    table = spread(run / "spec" / bench, list(names))
+    lines = ["| Corner | " + " | ".join(names) + " |", "|---" * (len(names) + 1) + "|"]
+    for corner, figures in table.items():
+        cells = [f"{low:.4g} to {high:.4g} (sigma {sigma:.3g})" for low, high, sigma in figures.values()]
+        lines.append(f"| {corner} | " + " | ".join(cells) + " |")
     return lines
 
 
@@ -103,6 +162,9 @@ if __name__ == "__main__":
     if len(sys.argv) != 3:
         sys.exit("usage: results.py CONFIG RUN_FOLDER")
     try:
-        print("\n".join(results(ROOT / sys.argv[1], ROOT / sys.argv[2])))
+        lines = results(ROOT / sys.argv[1], ROOT / sys.argv[2])
+        if (ROOT / sys.argv[2] / "spec" / "ac").is_dir():
+            lines += ["", "Mismatch spread of the ac bench's samples", ""] + spread_lines(ROOT / sys.argv[2])
+        print("\n".join(lines))
     except ResultsError as error:
         sys.exit(f"results: {error}")

@@ -92,3 +92,43 @@ def test_unknown_row_fails(tmp_path):
     (run / "spec" / "values.csv").write_text("row,where,value,unit,netlist\n")
     with pytest.raises(results.ResultsError):
         results.results(config, run)
+
+
+def test_typical_value_takes_the_nominal_or_the_sample_range():
+    rows = [{"where": "tt", "value": "2.05"}, {"where": "slow_cold", "value": "1.9"}]
+    assert results.typical_value(rows) == "2.05"
+    rows = [{"where": "tt ptat_delay=1m", "value": "0.16"}]
+    assert results.typical_value(rows) == "0.16"
+    samples = [{"where": "tt sample 2", "value": "2.2"}, {"where": "tt sample 1", "value": "1.8"},
+               {"where": "fast_hot sample 1", "value": "2.9"}]
+    assert results.typical_value(samples) == "1.8 to 2.2 (2 samples)"
+    assert results.typical_value([{"where": "fast_hot", "value": "1"}]) == ""
+
+
+def sample_runs(folder, corner, logs):
+    for index, text in enumerate(logs, start=1):
+        run = folder / f"{corner}_sample_{index}"
+        run.mkdir(parents=True)
+        (run / "post.log").write_text(text)
+
+
+def test_spread_of_known_samples(tmp_path):
+    sample_runs(tmp_path, "tt", ["f0_hz = 990\nq = 2.1\n", "f0_hz = 1010\nq = 1.9\n"])
+    sample_runs(tmp_path, "slow_cold", ["f0_hz = 900\nq = 2\n"])
+    table = results.spread(tmp_path, ["f0_hz", "q"])
+    low, high, sigma = table["tt"]["f0_hz"]
+    assert (low, high) == (990.0, 1010.0)
+    assert sigma == pytest.approx(14.142, rel=1e-4)
+    assert table["tt"]["q"][:2] == (1.9, 2.1)
+    assert table["slow_cold"]["f0_hz"] == (900.0, 900.0, 0.0)
+
+
+@pytest.mark.parametrize("text", ["f0_hz = 990\n", "f0_hz = 99x\nq = 2\n", None])
+def test_spread_refuses_missing_or_garbled_figures(tmp_path, text):
+    if text is None:
+        (tmp_path / "tt_sample_1").mkdir()
+    else:
+        sample_runs(tmp_path, "tt", [text])
+    with pytest.raises(results.ResultsError):
+        results.spread(tmp_path, ["f0_hz", "q"])
+
