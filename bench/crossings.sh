@@ -20,7 +20,7 @@ for index in "${!corners[@]}"; do
 		echo "== $bench at $corner" | tee -a "$log"
 		if ! signoff sim bench/crossings.toml "$bench" --corner "$corner" --samples 0 2>&1 \
 			| grep -E "^(row |$bench |SIGNOFF|error|Error)" | tee -a "$log"; then
-			echo "$bench at $corner printed nothing" | tee -a "$log"
+			echo "$bench at $corner failed or printed no figure" | tee -a "$log"
 			failed=1
 		fi
 	done

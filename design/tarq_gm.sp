@@ -14,7 +14,7 @@ XM4 sp inn sn vdd sg13_lv_pmos w=2u l=5u ng=1 $ half of M1
 
 * cascode the mirror
 * The stacks alone carried 4.7 % more current at the output (held at vsg) than at the diode (0.16 V),
-* an offset of 2 mV at tt and 7.9 mV at fast_hot. M10 holds d8 at the voltage of d7 instead.
+* an offset of 2.0 mV at tt and 7.6 mV at fast_hot (small size). M10 holds d8 at the voltage of d7 instead.
 * M10 is three times longer than M9 because M9 leaves saturation at ff and 70 C, where d7 sits at 80 mV.
 XM9 d1 d1 d7 vss sg13_lv_nmos w=0.35u l=1u ng=1 $ small gate area keeps the d1 pole well above the d7 pole
 XM10 out d1 d8 vss sg13_lv_nmos w=0.35u l=3u ng=1
