@@ -1,10 +1,12 @@
 # TARQ bandpass channel
 
 PYTHON ?= python3
+SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -c
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := ac ground trim noise thd stress idle leak func stab dr gm
 
-.PHONY: setup tt test signoff crossings layout picture lock clean
+.PHONY: setup tt test signoff crossings model-params model-stress model-thd layout picture lock clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -28,6 +30,21 @@ signoff: setup layout
 # run the shortest bench of each block at the crossings of the ranges, outside CI
 crossings: layout
 	bench/crossings.sh
+
+# fit the model at tt and carry the long records on it, outside CI
+MODEL_PARAMS := build/signoff/tarq.sim.model/spec/model/tt/params.txt
+
+model-params: layout
+	signoff sim signoff/tarq.toml model --corner tt
+
+model-stress: model-params
+	mkdir -p build/model
+	$(PYTHON) model/records.py stress $(MODEL_PARAMS) | tee build/model/stress.log
+	signoff sim bench/records.toml stress3 --corner tt --samples 0 | tee -a build/model/stress.log
+
+model-thd: model-params
+	mkdir -p build/model
+	$(PYTHON) model/records.py thd $(MODEL_PARAMS) | tee build/model/thd.log
 
 lock:
 	signoff lock

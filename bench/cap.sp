@@ -1,0 +1,34 @@
+TARQ node capacitances
+.include $ROOT/bench/fixture.sp
+.param code=8
+Vdd vdd 0 {vdd}
+Vsrc src vsg 0
+
+* top level with v1 and v2 driven from outside the core
+XBIAS vdd 0 iptat trim3 trim2 trim1 trim0 tarq_bias
+XCORE vdd 0 iptat vin vsg v1 v2 tarq_core
+XBUF vdd 0 iptat v1 vout vout tarq_buf
+cw_vbp iptat 0 20f
+Vground vsg 0 {0.4*vdd}
+Vv1 v1 vsg dc 0 ac 0
+Vv2 v2 vsg dc 0 ac 0
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+* drive v1, hold v2
+alter @Vv1[acmag] = 1
+ac dec 10 100 10meg
+let y = -i(vv1)
+let h = v(vout) - v(vsg)
+wrdata cap_v1.txt y h
+
+* drive v2, hold v1
+alter @Vv1[acmag] = 0
+alter @Vv2[acmag] = 1
+ac dec 10 100 10meg
+let y = -i(vv2)
+wrdata cap_v2.txt y
+.endc
+.end

@@ -1,0 +1,53 @@
+TARQ stress input, three-transconductor wiring
+.include $ROOT/bench/fixture.sp
+.param code=8
+Vdd vdd 0 {vdd}
+
+* core wired with three transconductors
+* A copy for comparison with the model only: G1 takes vin against v1 and damps v1 itself,
+* G4 is left out and its tail outputs are tied to vdd, where they carry no current.
+.subckt tarq_core3 vdd vss vbp vin vsg v1 v2
+XG1 vdd vss vin v1 v1 s1p s1n tarq_gm
+XG3 vdd vss vsg v2 v1 s3p s3n tarq_gm
+XG2 vdd vss v1 vsg v2 s2p s2n tarq_gm
+XTAILS vdd vbp s1p s1n s2p s2n s3p s3n vdd vdd tarq_tails
+XC1a v1 vsg cap_cmim w=30u l=27.7u
+XC1b v1 vsg cap_cmim w=30u l=27.7u
+XC1c v1 vsg cap_cmim w=30u l=27.7u
+XC1d v1 vsg cap_cmim w=30u l=27.7u
+XC1e v1 vsg cap_cmim w=30u l=27.7u
+XC1f v1 vsg cap_cmim w=30u l=27.7u
+XC1g v1 vsg cap_cmim w=30u l=27.7u
+XC1h v1 vsg cap_cmim w=30u l=27.7u
+XC2a v2 vsg cap_cmim w=30u l=27.7u
+XC2b v2 vsg cap_cmim w=30u l=27.7u
+XC2c v2 vsg cap_cmim w=30u l=27.7u
+XC2d v2 vsg cap_cmim w=30u l=27.7u
+XC2e v2 vsg cap_cmim w=30u l=27.7u
+XC2f v2 vsg cap_cmim w=30u l=27.7u
+XC2g v2 vsg cap_cmim w=30u l=27.7u
+XC2h v2 vsg cap_cmim w=30u l=27.7u
+.ends tarq_core3
+
+* channel top level around the copy
+XBIAS vdd 0 iptat trim3 trim2 trim1 trim0 tarq_bias
+XVSG vdd 0 iptat vsg vsg tarq_vsg
+XCORE vdd 0 iptat vin vsg v1 v2 tarq_core3
+XBUF vdd 0 iptat v1 vout vout tarq_buf
+cw_vbp iptat 0 20f
+cw_vsg vsg 0 20f
+
+* 50 mV at 1 kHz, joined at 10 ms by four cycles of 400 mV at 105 Hz
+Vtone src burst SIN(0 50m 1k)
+Bburst burst vsg V=0.4*sin(2*pi*105*(time-10m))*(time >= 10m)*(time <= 10m+4/105)
+
+.control
+set wr_singlescale
+set wr_vecnames
+option method=gear reltol=1e-4
+save v(vout) v(vsg)
+tran 10u 58.1m 0 10u
+let y = v(vout) - v(vsg)
+wrdata stress.txt y
+.endc
+.end

@@ -1,0 +1,41 @@
+// TARQ transconductor model
+
+`timescale 1ns / 1ps
+
+module tarq_ota
+  import tarq_model_pkg::*;
+(
+    input  logic clk,
+    input  real  step_s,
+    input  ota_t fit,
+    input  real  inp,
+    input  real  inn,
+    input  real  out,
+    output real  iout
+);
+
+  real x, static_a, lag_a, decay, direct;
+
+  // saturating characteristic fitted to the DC sweep
+  // The argument is clipped where the curve is flat, to keep cosh finite.
+  always_comb begin
+    x = fit.slope_per_v * (inp - inn - fit.offset_v);
+    if (x > 40.0) x = 40.0;
+    if (x < -40.0) x = -40.0;
+    static_a = fit.bias_a + fit.isat_a * $sinh(x) / (fit.shape + $cosh(x));
+  end
+
+  // mirror doublet (1 + s/wz) / (1 + s/wp)
+  // The pole is discretised exactly for a current held over one step.
+  always_comb begin
+    decay = $exp(-2.0 * PI * fit.pole_hz * step_s);
+    direct = fit.pole_hz / fit.zero_hz;
+  end
+
+  initial lag_a = 0.0;
+
+  always @(posedge clk) lag_a <= static_a + decay * (lag_a - static_a);
+
+  assign iout = direct * static_a + (1.0 - direct) * lag_a - fit.gout_s * out;
+
+endmodule

@@ -1,0 +1,208 @@
+"""Model and parameter fit tests"""
+
+import math
+import pathlib
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "model"))
+import bench  # noqa: E402
+import fit  # noqa: E402
+import model  # noqa: E402
+from measure import MeasurementError  # noqa: E402
+
+G = 30e-9
+F0 = 1e3
+C = G / (2 * math.pi * F0)
+SLOPE = 33.0
+SHAPE = 2.0
+
+
+def ideal_params(**changes):
+    """A channel with G2 = G3 = G, G1 = G4 = G/2, C1 = C2 = C and no parasitics."""
+    params = {}
+    for size, g in (("half", G / 2), ("full", G)):
+        params.update({f"{size}_isat_a": g * (1 + SHAPE) / SLOPE, f"{size}_slope_per_v": SLOPE,
+                       f"{size}_shape": SHAPE, f"{size}_offset_v": 0.0, f"{size}_bias_a": 0.0,
+                       f"{size}_gout_s": 0.0, f"{size}_pole_hz": 1e9, f"{size}_zero_hz": 1e9})
+    params.update(c1_f=C, c2_f=C, buffer_gain=1.0, buffer_pole_hz=1e9)
+    params.update(changes)
+    return params
+
+
+@pytest.fixture(scope="module")
+def executable(tmp_path_factory):
+    return model.build(tmp_path_factory.mktemp("model"))
+
+
+@pytest.fixture
+def params(tmp_path):
+    path = tmp_path / "params.txt"
+    fit.write_params(path, ideal_params())
+    return path
+
+
+# Model runs with known answers
+
+def test_model_centre_q_and_gain(executable, params, tmp_path):
+    figures = model.pulse_figures(executable, params, tmp_path)
+    for column in ("four", "three"):
+        f0, q, peak = figures[column]
+        print(f"{column}: f0 {f0:.3f} Hz, Q {q:.4f}, peak {peak:+.4f} dB")
+        assert f0 == pytest.approx(F0, rel=0.005)
+        assert q == pytest.approx(2.0, rel=0.01)
+        assert abs(peak) < 0.05
+
+
+def test_model_centre_follows_capacitance(executable, tmp_path):
+    path = tmp_path / "params.txt"
+    fit.write_params(path, ideal_params(c1_f=2 * C, c2_f=2 * C))
+    f0, q, _ = model.pulse_figures(executable, path, tmp_path)["four"]
+    assert f0 == pytest.approx(F0 / 2, rel=0.005)
+    assert q == pytest.approx(2.0, rel=0.01)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_large_input_saturates_at_tail_current(executable, params, tmp_path, sign):
+    record = model.run(executable, params, tmp_path / "step.txt", pulse_v=sign * 1.0, pulse_on=1e-3,
+                       pulse_width=1.0, stop=3e-3, every=10)
+    isat = ideal_params()["half_isat_a"]
+    assert sign * record["i1"][-1] == pytest.approx(isat, rel=1e-3)
+    assert np.max(np.abs(record["i1"])) <= isat * (1 + 1e-9)
+
+
+def test_three_transconductors_lose_damping_when_g1_saturates(executable, params, tmp_path):
+    # Under a 400 mV tone the saturated G1 no longer damps v1 in the three-transconductor channel,
+    # so its output swings about 40 % further; with G1 wired as in four, both would be equal.
+    record = model.run(executable, params, tmp_path / "tone.txt", tone1_v=0.4, tone1_hz=F0, stop=20e-3)
+    last = record["time"] > 10e-3
+    assert np.ptp(record["three"][last]) > 1.2 * np.ptp(record["four"][last])
+
+
+# Parameter files
+
+@pytest.mark.parametrize("damage", ["missing file", "missing key", "garbled value", "unknown key",
+                                    "twice", "negative capacitance"])
+def test_model_refuses_bad_parameter_file(executable, tmp_path, damage):
+    path = tmp_path / "params.txt"
+    lines = [f"{key} {value:.9e}" for key, value in ideal_params().items()]
+    if damage == "missing key":
+        lines = lines[1:]
+    elif damage == "garbled value":
+        lines[3] = lines[3].split()[0] + " 1.0x-3"
+    elif damage == "unknown key":
+        lines.append("c3_f 1e-12")
+    elif damage == "twice":
+        lines.append(lines[0])
+    elif damage == "negative capacitance":
+        lines = [line if not line.startswith("c1_f") else "c1_f -1e-11" for line in lines]
+    if damage != "missing file":
+        path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(model.ModelError):
+        model.run(executable, path, tmp_path / "out.txt", stop=1e-4)
+
+
+def test_parameter_file_round_trip(tmp_path):
+    fit.write_params(tmp_path / "params.txt", ideal_params())
+    assert fit.read_params(tmp_path / "params.txt") == pytest.approx(ideal_params(), rel=1e-8)
+
+
+@pytest.mark.parametrize("damage", ["missing", "garbled", "not finite"])
+def test_parameter_writer_and_reader_refuse_bad_values(tmp_path, damage):
+    params = ideal_params()
+    if damage == "missing":
+        del params["c2_f"]
+    elif damage == "not finite":
+        params["c2_f"] = math.nan
+    if damage == "garbled":
+        fit.write_params(tmp_path / "params.txt", params)
+        text = (tmp_path / "params.txt").read_text().replace("e-12", "x-12", 1)
+        (tmp_path / "params.txt").write_text(text)
+        with pytest.raises(MeasurementError):
+            fit.read_params(tmp_path / "params.txt")
+    else:
+        with pytest.raises(MeasurementError):
+            fit.write_params(tmp_path / "params.txt", params)
+
+
+# Fits
+
+def test_characteristic_fit_recovers_known_curve():
+    vd = np.arange(-0.25, 0.25 + 1e-9, 0.5e-3)
+    known = {"isat_a": 3.3e-9, "slope_per_v": 29.0, "shape": 1.97, "offset_v": -1.5e-3, "bias_a": -1.1e-10}
+    fitted, rms = fit.characteristic(vd, fit.curve(vd, *known.values()))
+    assert rms < 1e-6
+    for key, value in known.items():
+        assert fitted[key] == pytest.approx(value, rel=1e-3, abs=1e-6 if key == "offset_v" else 0)
+
+
+@pytest.mark.parametrize("damage", ["nan", "uneven", "flat", "reversed"])
+def test_characteristic_fit_refuses_bad_sweep(damage):
+    vd = np.arange(-0.25, 0.25 + 1e-9, 0.5e-3)
+    current = fit.curve(vd, 3e-9, 33.0, 2.0, 0.0, 0.0)
+    if damage == "nan":
+        current[10] = math.nan
+    elif damage == "uneven":
+        vd = vd * (1 + 0.01 * np.sin(np.arange(vd.size)))
+    elif damage == "flat":
+        current = np.full_like(vd, 1e-12)
+    elif damage == "reversed":
+        current = -current
+    with pytest.raises(MeasurementError):
+        fit.characteristic(vd, current)
+
+
+def test_capacitance_takes_out_the_damping_doublet():
+    frequency = np.geomspace(100, 1e5, 31)
+    ota = dict(ideal_params(), **{"half_pole_hz": 1e5, "half_zero_hz": 3e5})
+    ota = {key[len("half_"):]: value for key, value in ota.items() if key.startswith("half_")}
+    admittance = 2j * math.pi * frequency * 10e-12 + fit.doublet(ota, frequency) + 0.04e-9
+    assert fit.capacitance(frequency, admittance, ota=ota) == pytest.approx(10e-12, rel=1e-4)
+    assert fit.capacitance(frequency, admittance) == pytest.approx(10e-12 - G / 2 * (1 / 1e5 - 1 / 3e5) / (2 * math.pi),
+                                                                   rel=1e-3)
+
+
+@pytest.mark.parametrize("damage", ["outside", "negative"])
+def test_capacitance_refuses_bad_sweep(damage):
+    frequency = np.geomspace(100, 1e4, 21)
+    admittance = 2j * math.pi * frequency * 10e-12
+    with pytest.raises(MeasurementError):
+        if damage == "outside":
+            fit.capacitance(frequency, admittance, at=50.0)
+        else:
+            fit.capacitance(frequency, -admittance)
+
+
+def test_follower_gain_and_pole():
+    frequency = np.geomspace(100, 1e7, 51)
+    response = 0.9993 / (1 + 1j * frequency / 40e3)
+    gain, pole = fit.follower(frequency, response)
+    assert gain == pytest.approx(0.9993, rel=1e-5)
+    assert pole == pytest.approx(40e3, rel=0.02)
+
+
+def test_follower_refuses_a_response_without_corner():
+    frequency = np.geomspace(100, 1e4, 21)
+    with pytest.raises(MeasurementError):
+        fit.follower(frequency, np.ones_like(frequency))
+
+
+# Agreement figure
+
+@pytest.mark.parametrize("model_f0, transistor_f0, expected", [(1030.0, 1000.0, 3.0), (1000.0, 1030.0, -2.9126)])
+def test_error_pct_sign_and_size(model_f0, transistor_f0, expected):
+    assert bench.error_pct(model_f0, transistor_f0) == pytest.approx(expected, abs=1e-3)
+
+
+def test_error_pct_refuses_missing_figure():
+    with pytest.raises(MeasurementError):
+        bench.error_pct(0.0, 1000.0)
+
+
+def test_record_reader_refuses_garbled_record(tmp_path):
+    path = tmp_path / "record.txt"
+    path.write_text("time vin v1 v2 four three i1\n0 0 0 0 0 0 0\n1e-6 0 0 0 x 0 0\n")
+    with pytest.raises(MeasurementError):
+        model.read_record(path)
