@@ -60,7 +60,7 @@ def thd_at(executable, params, amplitude, frequency, settle=30e-3, periods=10):
     """THD of both channels' outputs for one tone, over whole periods after it settles."""
     period = 1 / frequency
     stop = settle + periods * period
-    record = model.run(executable, params, OUT / "thd.txt", tone1_v=amplitude, tone1_hz=frequency,
+    record = model.run(executable, params, OUT / "tone.txt", tone1_v=amplitude, tone1_hz=frequency,
                        stop=stop, every=5)
     figures = {}
     for column in ("four", "three"):
