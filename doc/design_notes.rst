@@ -279,3 +279,29 @@ capacitance on v1 and v2, which lowers f0 by 1.5 %, and raises Q by about 1 %.
      - 2.008 / 2.027
      - +0.02 / +0.09
      - 135.1 / 134.7
+
+Transconductor fit at the fast corner
+-------------------------------------
+
+The model's first characteristic, Isat sinh(a x) / (b + cosh(a x)) with an
+input offset, fitted the DC sweep of the small transconductor to 0.08 % of Isat
+at tt but only to 2.2 % at fast_hot, and the model bench stopped there on its
+1 % fit limit (model bench, revision b614828 before its commit). At ff, 1.32 V
+and 70 C the output current saturates at +3.18 nA and -3.39 nA, because the
+cascoded mirror returns the diode current about 6 % high when the whole tail
+flows through it, and an odd curve cannot place both levels. The curve now
+carries a constant I0, the mean of the two saturated levels (-0.11 nA there),
+beside the input offset. It fits every corner to better than 0.05 %, and the
+fitted curve's 1 % THD amplitude lies within 1 % of the measured one at
+fast_hot (56.4 mV against 55.9 mV).
+
+Model records made with a faulted fit
+-------------------------------------
+
+The first stress records on the model read a 50 mV tone 0.6 dB low and a
+three-transconductor rise of +2.9 dB, against +0.7 dB on the transistors. The
+parameter file that they read had been written by a hand run of the planted
+diffusor fault, which had raised G by 20 %, in the same run folder. The long
+records now refit the model at tt in the same make target
+(``make model-params``) before each record, and the records in the model
+document were all made that way.

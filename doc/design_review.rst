@@ -51,8 +51,9 @@ built (G1 to G5).
    * - R4
      - A model holding 10 pF misses f0 by 10 % at the capacitor corners.
      - major
-     - The model bench measures the capacitance of v1 and v2 at its corner.
-     - Model bench (not built yet, listed as pending).
+     - The model bench measures the capacitance of v1 and v2 on the
+       extracted core at its corner (10.32 pF and 10.21 pF at tt).
+     - The model bench and row model_agreement at every corner.
    * - R5
      - ngspice's integrated input noise divides the flat follower noise by
        the stopband gain and reads the dynamic range 15 dB low.
@@ -159,9 +160,10 @@ built (G1 to G5).
      - Each input device is now two 2 um fingers, the width of a diffusor,
        which brings the range near the ideal characteristic (slope down 1 %
        at -23.8 mV and +24.0 mV, 1 % THD at 50.4 mV, small size at tt,
-       schematic). The model is to take the measured characteristic from the
-       gm bench, and R8 quotes the measured figure.
-     - The gm bench at every corner it runs; the model bench once it is built.
+       schematic). The model fits its characteristic to the gm bench's whole
+       DC sweep, and R8 quotes the measured figure.
+     - The gm bench, and the model bench at every corner (row
+       model_agreement).
    * - V6
      - A 2 ms window cannot part 1 kHz from the 9th and 10th harmonics of
        105 Hz that the saturated G1 makes, so the blocker alone reads up to

@@ -1,0 +1,177 @@
+Real-number model and its long records
+=======================================
+
+The model in model/ is the channel written as its equations in SystemVerilog
+and compiled with Verilator. Every voltage is taken against vsg:
+
+    C1 dv1/dt = I1(vin) - I4(v1) - I3(v2)
+    C2 dv2/dt = I2(v1)
+
+Each transconductor (model/tarq_ota.sv) delivers
+
+    I = I0 + Isat sinh(a x) / (b + cosh(a x)) - gout vout,  x = vd - Vos
+
+through its mirror doublet (1 + s/wz) / (1 + s/wp). The output follower is a
+gain with one pole. The model steps at 100 ns with explicit Euler for the two
+capacitors, and each pole is discretised exactly. The fastest pole that the
+fit finds is the mirror pole of G2 and G3, near 160 kHz (1 us), which the step
+resolves tenfold. With
+G2 = G3 = G, G1 = G4 = G/2 and no parasitics, the model gives 1000.09 Hz,
+Q 2.002 and +0.01 dB for a G/2πC of 1000 Hz (tests/test_model.py).
+
+The model bench (``signoff sim signoff/tarq.toml model --corner CORNER``) fits
+every parameter at the corner from runs that it makes itself, with nothing
+cached between runs:
+
+- bench/gm.sp gives the DC sweep, the held-output sweep and the AC response of
+  both transconductor sizes (schematic, code 8). The characteristic above is
+  fitted to the whole ±250 mV sweep, gout is the slope of the held-output
+  sweep, and the pole and zero come from the AC response.
+- bench/cap.sp drives v1 and v2 of the extracted core in turn at code 8 and
+  reads C1 and C2 from the imaginary part of each node's admittance at 1 kHz.
+  G4's own doublet is taken out of C1, because the model carries it already.
+  The same run gives the follower's gain and pole with its 1 pF load.
+- bench/ac.sp gives the transistors' centre at code 8, the figure that
+  model_agreement compares.
+
+You can also choose the three-transconductor wiring of the same model, in which
+G1 takes vin against v1 and no G4 is present. It is kept for comparison only.
+
+Fit at tt
+---------
+
+These are the parameters of the model bench run at tt on revision 37f6d75
+(``make model-params``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - G1 and G4
+     - G2 and G3
+   * - G = Isat a / (1 + b)
+     - 32.15 nS
+     - 63.62 nS
+   * - Isat
+     - 2.924 nA
+     - 5.854 nA
+   * - a
+     - 33.05 /V
+     - 32.68 /V
+   * - b
+     - 2.006
+     - 2.007
+   * - Vos
+     - -0.044 mV
+     - 0.009 mV
+   * - gout
+     - 0.019 nS
+     - 0.037 nS
+   * - mirror pole and zero
+     - 107 kHz and 288 kHz
+     - 158 kHz and 424 kHz
+
+C1 is 10.32 pF and C2 10.21 pF on the extracted core, and the follower has a
+gain of 0.99953 and its pole at 41.4 kHz. The curve fits the DC sweep to
+0.034 % of Isat (rms). The model then gives f0 988.09 Hz, Q 2.0145 and
++0.117 dB, against 990.34 Hz, Q 2.0265 and +0.167 dB on the transistors, so
+the model's centre is 0.23 % low.
+
+Stress records
+--------------
+
+``make model-stress`` ran on revision 37f6d75. The tone is the specification's
+50 mV at 1 kHz, and the blocker at 105 Hz starts at 10 ms. The rise is the
+largest reading of the 1 kHz component in dB over its value for the tone
+alone, and the recovery is counted in 1 kHz cycles, both read as the stress
+row reads them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Blocker
+     - Length
+     - Four: rise (dB)
+     - Four: recovery (cycles)
+     - Three: rise (dB)
+     - Three: recovery (cycles)
+   * - 400 mV (specification)
+     - 38.1 ms (4 cycles)
+     - -5.89
+     - 1.8
+     - +0.68
+     - 2.5
+   * - 400 mV
+     - 2 s
+     - -5.83
+     - 1.9
+     - +0.68
+     - 2.6
+   * - 100 mV
+     - 38.1 ms
+     - -1.26
+     - 1.3
+     - -0.16
+     - 0.7
+   * - 200 mV
+     - 38.1 ms
+     - -3.83
+     - 1.8
+     - -1.01
+     - 1.9
+   * - 700 mV
+     - 38.1 ms
+     - -4.74
+     - 1.8
+     - +3.95
+     - 2.2
+   * - 1 V
+     - 38.1 ms
+     - -4.14
+     - 1.7
+     - +7.39
+     - 4.0
+
+With four transconductors the 1 kHz component falls while the blocker is on,
+at every amplitude and over the whole 2 s record. With three, it rises above
+the tone's own level: by 0.68 dB at the specification's 400 mV and by 7.4 dB
+at 1 V, which misses the specification's 1 dB. Note that the three-transconductor
+channel meets the stress row at 400 mV with only 0.3 dB to spare, so the
+specification's input alone does not tell the two apart by much.
+
+The same ``make model-stress`` ran one transistor check of that comparison,
+``signoff sim bench/records.toml stress3 --corner tt``, on a copy of the core
+wired with three transconductors (schematic, not a mode of the product). It
+reads a rise of +0.69 dB and a recovery of 2.6 cycles, against +0.68 dB and 2.5
+cycles from the model. The stress bench on the extracted four-transconductor
+core at tt reads -5.96 dB and 1.8 cycles (``signoff sim signoff/tarq.toml
+stress --corner tt`` on revision b614828), against -5.89 dB and 1.8 cycles from
+the model.
+
+THD records
+-----------
+
+``make model-thd`` ran on revision d87453a, with tones at half, once and twice
+the model's centre of 988.1 Hz. THD is read over ten whole periods after 30 ms.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Tone
+     - Four: 1 % THD at
+     - Three: 1 % THD at
+   * - 494 Hz
+     - 46.1 mV
+     - 52.5 mV
+   * - 988 Hz
+     - 116.3 mV
+     - 123.3 mV
+   * - 1976 Hz
+     - 78.4 mV
+     - 83.3 mV
+
+At the centre the model reaches 1 % THD at 116.3 mV peak, where the distortion
+search on the extracted transistors at tt reads 108.5 mV (sign-off run of
+revision ace853f). Below 20 mV the model's THD settles near 0.003 % at the
+centre. This floor is the second harmonic of the fitted offsets, which grows
+with the amplitude as the fundamental does.
