@@ -287,9 +287,10 @@ The model's first characteristic, Isat sinh(a x) / (b + cosh(a x)) with an
 input offset, fitted the DC sweep of the small transconductor to 0.08 % of Isat
 at tt but only to 2.2 % at fast_hot, and the model bench stopped there on its
 1 % fit limit (model bench, revision b614828 before its commit). At ff, 1.32 V
-and 70 C the output current saturates at +3.18 nA and -3.39 nA, because the
-cascoded mirror returns the diode current about 6 % high when the whole tail
-flows through it, and an odd curve cannot place both levels. The curve now
+and 70 C the output current saturates at +3.18 nA and -3.39 nA, 6 % apart, and
+an odd curve cannot place both levels. The difference points at the mirror's
+ratio when the whole tail flows through the diode side, which was not traced
+further. The curve now
 carries a constant I0, the mean of the two saturated levels (-0.11 nA there),
 beside the input offset. It fits every corner to better than 0.05 %, and the
 fitted curve's 1 % THD amplitude lies within 1 % of the measured one at
