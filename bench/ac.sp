@@ -8,6 +8,12 @@ Vsrc src vsg dc 0 ac 1
 .control
 set wr_singlescale
 set wr_vecnames
+
+* print the output offset
+op
+let offset_mv = 1e3 * (v(vout) - v(vsg))
+print offset_mv
+
 ac dec 100 50 20k
 let h = v(vout) - v(vsg)
 wrdata ac.txt h

@@ -89,19 +89,22 @@ def typical_value(values):
 def spread(bench_folder, names):
     """Least, greatest and standard deviation of figures over each corner's mismatch samples.
 
-    Reads the "name = value" lines that the post script printed in every
-    CORNER_sample_N run folder. Returns {corner: {name: (least, greatest, sigma)}}.
+    Reads the "name = value" lines that the deck (run.log) and the post script
+    (post.log) printed in every CORNER_sample_N run folder. A name printed twice
+    is refused. Returns {corner: {name: (least, greatest, sigma)}}.
     """
     samples = {}
     for folder in sorted(bench_folder.glob("*_sample_*")):
         corner = folder.name.rsplit("_sample_", 1)[0]
         try:
-            text = (folder / "post.log").read_text()
+            text = (folder / "run.log").read_text() + "\n" + (folder / "post.log").read_text()
         except OSError as error:
             raise ResultsError(f"cannot read the figures of {folder}: {error}") from error
         figures = {}
         for line in text.splitlines():
-            name, _, value = line.partition(" = ")
+            name, _, value = line.strip().partition(" = ")
+            if name in figures:
+                raise ResultsError(f"{folder}: {name} printed twice")
             if name in names:
                 try:
                     figures[name] = float(value)
@@ -148,7 +151,7 @@ def results(config, run):
     return lines
 
 
-def spread_lines(run, bench="ac", names=("f0_hz", "q", "peak_gain_db")):
+def spread_lines(run, bench="ac", names=("f0_hz", "q", "peak_gain_db", "offset_mv")):
     """Lines of the mismatch spread table of one bench."""
     table = spread(run / "spec" / bench, list(names))
     lines = ["| Corner | " + " | ".join(names) + " |", "|---" * (len(names) + 1) + "|"]

@@ -105,17 +105,20 @@ def test_typical_value_takes_the_nominal_or_the_sample_range():
     assert results.typical_value([{"where": "fast_hot", "value": "1"}]) == ""
 
 
-def sample_runs(folder, corner, logs):
+def sample_runs(folder, corner, logs, deck_logs=None):
     for index, text in enumerate(logs, start=1):
         run = folder / f"{corner}_sample_{index}"
         run.mkdir(parents=True)
         (run / "post.log").write_text(text)
+        (run / "run.log").write_text(deck_logs[index - 1] if deck_logs else "Circuit: TARQ\n")
 
 
 def test_spread_of_known_samples(tmp_path):
-    sample_runs(tmp_path, "tt", ["f0_hz = 990\nq = 2.1\n", "f0_hz = 1010\nq = 1.9\n"])
-    sample_runs(tmp_path, "slow_cold", ["f0_hz = 900\nq = 2\n"])
-    table = results.spread(tmp_path, ["f0_hz", "q"])
+    sample_runs(tmp_path, "tt", ["f0_hz = 990\nq = 2.1\n", "f0_hz = 1010\nq = 1.9\n"],
+                ["offset_mv = -1.5e-01\n", "offset_mv = 2.5e-01\n"])
+    sample_runs(tmp_path, "slow_cold", ["f0_hz = 900\nq = 2\n"], ["offset_mv = 0\n"])
+    table = results.spread(tmp_path, ["f0_hz", "q", "offset_mv"])
+    assert table["tt"]["offset_mv"][:2] == (-0.15, 0.25)
     low, high, sigma = table["tt"]["f0_hz"]
     assert (low, high) == (990.0, 1010.0)
     assert sigma == pytest.approx(14.142, rel=1e-4)
@@ -123,7 +126,7 @@ def test_spread_of_known_samples(tmp_path):
     assert table["slow_cold"]["f0_hz"] == (900.0, 900.0, 0.0)
 
 
-@pytest.mark.parametrize("text", ["f0_hz = 990\n", "f0_hz = 99x\nq = 2\n", None])
+@pytest.mark.parametrize("text", ["f0_hz = 990\n", "f0_hz = 99x\nq = 2\n", "f0_hz = 990\nq = 2\nq = 2\n", None])
 def test_spread_refuses_missing_or_garbled_figures(tmp_path, text):
     if text is None:
         (tmp_path / "tt_sample_1").mkdir()
