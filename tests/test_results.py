@@ -135,3 +135,38 @@ def test_spread_refuses_missing_or_garbled_figures(tmp_path, text):
     with pytest.raises(results.ResultsError):
         results.spread(tmp_path, ["f0_hz", "q"])
 
+
+
+def characteristics_run(tmp_path, values):
+    config = tmp_path / "try.toml"
+    config.write_text('[[spec]]\nname = "q"\nfigure = "ac.q"\nmin = 1.7\nabout = "quality factor"\n'
+                      '[[spec]]\nname = "agree"\nfigure = "model.f0_error_pct"\nmax = 3\nunit = "%"\n')
+    run = tmp_path / "run"
+    (run / "spec").mkdir(parents=True)
+    (run / "spec" / "table.md").write_text(
+        "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n|---|---|---|---|---|---|---|---|\n"
+        "| quality factor | at least 1.7 | 1.9 |  | slow_cold | 1.9 | 2.1 | met |\n"
+        "| agree | at most 3 | -0.9 | % | fast_hot | -0.9 | -0.2 | met |\n")
+    (run / "spec" / "values.csv").write_text("row,where,value,unit,netlist\n" + values)
+    bench_runs(run / "spec" / "ac", EXTRACTED)
+    bench_runs(run / "spec" / "model", EXTRACTED)
+    return config, run
+
+
+def test_characteristics_of_known_values(tmp_path):
+    config, run = characteristics_run(tmp_path, "q,tt sample 1,2.1,,schematic\nq,tt sample 2,1.9,,schematic\n"
+                                                "q,fast_hot sample 1,2.2,,schematic\nagree,tt,-0.2,%,schematic\n"
+                                                "agree,fast_hot,-0.9,%,schematic\n")
+    lines = results.characteristics(config, run)
+    rows = "\n".join(lines).split("   * - ")[2:]
+    assert [cell.strip() for cell in rows[0].split("\n     -")] == \
+        ["q", "1.9", "2", "2.2", "", "at least 1.7", "extracted core, schematic periphery"]
+    assert [cell.strip() for cell in rows[1].split("\n     -")] == \
+        ["agree", "-0.9", "-0.2", "-0.2", "%", "at most 3", "model against extracted core, schematic periphery"]
+
+
+@pytest.mark.parametrize("values", ["q,tt,2.0,,schematic\n", "q,tt,2.x,,schematic\nagree,tt,1,%,schematic\n"])
+def test_characteristics_refuse_missing_or_garbled_values(tmp_path, values):
+    config, run = characteristics_run(tmp_path, values)
+    with pytest.raises(results.ResultsError):
+        results.characteristics(config, run)
