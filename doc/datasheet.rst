@@ -1,0 +1,353 @@
+TARQ subthreshold bandpass channel
+==================================
+
+TARQ is one channel of a gm-C bandpass filter for the always-on acoustic front
+end of a speech wake-up chip. It has a 1 kHz centre, a Q of 2 and unity peak
+gain, draws 75 nA from 1.2 V, and is built from sg13_lv devices in IHP SG13G2
+for 1.08 V to 1.32 V and 0 °C to 70 °C. Its distinguishing property is that it
+stays damped under an input far beyond its linear range: when a large tone
+saturates the input transconductor, the gain falls and Q stays where it was.
+
+The channel follows the four-transconductor RLC prototype. G1 turns the input
+into a current into v1, G4 alone damps v1, and G2 with G3 form a gyrator that
+makes C2 look like an inductor. Every voltage is taken against the signal
+ground vsg:
+
+    C1 s v1 = G1 vin - G4 v1 - G3 v2
+    C2 s v2 = G2 v1
+
+With G2 = G3 = G, G1 = G4 = G/2 and C1 = C2 = C, the centre is f0 = G / 2πC,
+Q = G / G4 = 2 and the peak gain is G1 / G4 = 1. Because G1 sees only the
+input, its saturation cannot reach the damping.
+
+Block diagram
+-------------
+
+::
+
+                   +-------------------- tarq_core (drawn) -------------+
+    vin o--[10k]---|-> G1(+vin, -vsg) ---------+                        |
+                   |   G4(+vsg, -v1)  ---------+--> v1 --+--------------|--> tarq_buf --o vout (1 pF)
+                   |   G3(+vsg, -v2)  ---------+         |              |
+                   |   G2(+v1, -vsg)  --> v2             |              |
+                   |   C1 from v1 to vsg, C2 from v2 to vsg             |
+                   +---------^-----------------------------^------------+
+    iptat o----[tarq_bias: 34 fixed legs, 4 trim groups]   [tarq_vsg: rhigh at 0.4 vdd, two-stage follower]--o vsg
+    trim3..0 o--'
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Contents
+   * - tarq_core
+     - four transconductors (tarq_gm), their tail array (tarq_tails) and C1, C2
+       of 10 pF each in cap_cmim, drawn in Magic
+   * - tarq_gm
+     - subthreshold PMOS pair with two diffusors at half its W/L between the
+       sources, split tails and a cascoded NMOS mirror
+   * - tarq_tails
+     - the eight split tails in one point-symmetric PMOS array with dummies
+       (G2 and G3 two units a side, G1 and G4 one)
+   * - tarq_bias
+     - PMOS reference for the PTAT current: 34 fixed legs and four binary trim
+       groups, each switched in its drains by a thick-oxide PMOS
+   * - tarq_vsg
+     - rhigh divider at 0.4 vdd and a two-stage Miller follower that holds vsg
+   * - tarq_buf
+     - follower OTA that drives vout into the 1 pF next stage
+
+Each transconductor gives Iout = Ib sinh(x) / (2 + cosh(x)) with x = κ Vd / UT,
+so G = κ Ib / 3UT. The diffusors cancel the cubic term and need no DC drop. All
+tails mirror one PTAT reference, so G1 and G4 carry half the current of G2 and
+G3 by unit count, and G, and with it f0, stays nearly flat over temperature.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Description
+   * - vdd
+     - supply
+     - 1.08 V to 1.32 V
+   * - vss
+     - ground
+     - 0 V
+   * - vin
+     - input
+     - signal centred on vsg, from a source of up to 10 kΩ
+   * - vout
+     - output
+     - filtered signal, buffered, to be read against vsg, 1 pF load
+   * - vsg
+     - output
+     - signal ground at 0.4 vdd, the reference of vin and vout
+   * - iptat
+     - input
+     - bias node, sink 10 nA · T / 300.15 K from it to vss
+   * - trim3 to trim0
+     - input
+     - centre-frequency code at static CMOS levels, 1000 (8) untrimmed
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - Supply vdd
+     - 1.08
+     - 1.2
+     - 1.32
+     - V
+   * - Temperature
+     - 0
+     - 27
+     - 70
+     - °C
+   * - PTAT current at iptat
+     - 9.1
+     - 10.0
+     - 11.4
+     - nA
+   * - Source resistance at vin
+     -
+     - 10
+     -
+     - kΩ
+   * - Load on vout
+     -
+     - 1
+     -
+     - pF
+
+The PTAT current is 10 nA · T / 300.15 K, which the figures above give at
+0 °C, 27 °C and 70 °C. Every figure in this datasheet was simulated with that
+current drawn by an ideal source in the testbench.
+
+.. include:: characteristics.rst
+
+The characteristics come from the sign-off run named in the first table's
+header, ``signoff run signoff/tarq.toml``, on transistors at three corners:
+tt (1.2 V, 27 °C), slow_cold (ss, 1.08 V, 0 °C, high resistance and
+capacitance) and fast_hot (ff, 1.32 V, 70 °C, low resistance and capacitance).
+"Extracted core, schematic periphery" means that tarq_core was simulated from
+Magic's extraction of the drawn layout and the bias, signal ground and output
+follower from their schematics. Where a row has mismatch samples (Q and
+ground_q, 20 fixed-seed samples a corner), Typ is the mean of the tt samples.
+f0_trimmed is read at the code chosen for the corner (see Trimming one part);
+every other row runs at code 8.
+
+The rows are these. f0_trimmed is the centre after trim, q and peak_gain the
+small-signal Q and peak gain from vin to vout, noise the output noise from
+100 Hz to 10 kHz, thd_amplitude the input peak at which the output reaches
+1 % THD at the filter's own centre, stress_rise and stress_recovery the stress
+figures described under Large inputs, supply_current the current at 1.2 V and
+27 °C without the PTAT current, trim_leakage the largest off-switch leakage
+over the LSB leg current at 70 °C, function_typical and function the gain of a
+20 mV tone after power-up, vsg_stability and buffer_stability the phase
+margins of the two followers, and model_agreement the centre of the
+real-number model against the transistors. ground_q, ground_peak_gain and
+function_late_bias are described under Signal ground and PTAT bias input.
+
+Mismatch
+--------
+
+The spread table above gives f0, Q, peak gain and the output offset (vout
+against vsg at the operating point) over the 20 mismatch samples of the ac
+bench at each corner, untrimmed at code 8. Trim takes out the f0 spread of
+one part. Q and the peak gain are not trimmed, so their spread is what you get.
+The worst Q of all samples, with the source on a quiet 0.4 vdd, is the maximum
+of row ground_q.
+
+Signal ground
+-------------
+
+vsg sits at 0.4 vdd, set by a divider of five rhigh segments (13 nA at 1.2 V)
+and driven by a two-stage follower with a Miller capacitor and nulling
+resistor. Both filter capacitors return to vsg, so their signal current flows
+into it, and the follower must hold vsg stiff at audio frequencies. The ground
+bench drives vin from a quiet 0.4 vdd instead of from vsg and reads how far vsg
+moves per volt of input at 1 kHz. You should read vout against vsg, because
+noise and ripple on vsg are common to vin, v1, v2 and vout. A source referred
+to a quiet 0.4 vdd, as a shared preamplifier would be, sees the same filter
+(rows ground_q and ground_peak_gain). Do not load vsg with more than the next
+stage's reference input. vsg has no load capacitor, and its phase margin (row
+vsg_stability) was shown with the channel's own load only.
+
+Trimming one part
+-----------------
+
+A set trim bit removes its group of reference legs, so a higher code gives
+more current and a higher f0. Code 8 is the untrimmed centre. The span runs
+from about -16 % (code 0) to +20 % (code 15) about code 8, in monotonic steps
+of 2.0 % to 2.9 %, and one code scales every current together, so Q and the
+peak gain do not move with the code. To trim one part:
+
+1. Hold the part at 27 °C and 1.2 V with its PTAT current applied.
+2. Measure f0 at code 8 with a small tone sweep read against vsg.
+3. Step the code towards 1 kHz, one code per 2.0 % to 2.9 % of error, and
+   measure again.
+4. Keep the code whose f0 lies nearest 1 kHz, and hold it on the trim pins
+   over supply and temperature.
+
+The trim bench does exactly this for each process corner's nominal device and
+gives codes 8 (tt), 12 (slow_cold) and 4 (fast_hot). The held centre stays
+within the specification's 5 % over supply and temperature (row f0_trimmed).
+Each off switch leaks under 2 % of an LSB leg at 70 °C (row trim_leakage).
+
+PTAT bias input
+---------------
+
+iptat is the common gate of every current source in the channel. The PTAT
+generator of the chip sinks 10 nA · T / 300.15 K from it. Because G = κ Ib / 3UT,
+a current proportional to absolute temperature holds G, and so f0, nearly
+constant over temperature. TARQ has no start-up circuit of its own: it is
+biased once the PTAT current flows. The channel leaves its unbiased state
+when the current arrives after the supply (row function_late_bias, PTAT 1 ms
+late).
+
+Large inputs
+------------
+
+The stress input is 50 mV at 1 kHz, joined at 10 ms by four cycles of 400 mV
+at 105 Hz, centred on vsg and driven through 10 kΩ. The 1 kHz output
+component is read by a least-squares fit of a constant, 1 kHz and 105 Hz over
+a 2 ms window stepped by 0.1 ms. While the blocker saturates G1, the 1 kHz
+component falls (a negative stress_rise), because G1's current is spent on the
+blocker and G4 keeps damping v1. It returns within 1 dB of its level alone
+within two 1 kHz cycles after the blocker ends (stress_recovery).
+
+Note that the 2 ms window cannot part 1 kHz from the 9th and 10th harmonics of
+105 Hz (945 Hz and 1050 Hz), which the saturated G1 makes. With the blocker
+alone the detector reads up to -10 dB of the tone's level as 1 kHz. The rise
+therefore reads high, on the safe side for a maximum, and its margin is larger
+than the table shows.
+
+Real-number model
+-----------------
+
+The SystemVerilog model in model/ holds four saturating transconductors and
+the two capacitors, with the output follower as one pole. The model bench
+fits every parameter at the corner from runs it makes itself: the
+transconductor bench for both sizes, and the capacitance of v1 and v2 against
+vsg on the extracted core. Its centre agrees with the transistors' within 1 %
+at every corner (row model_agreement). The model carries the records that are
+too long for sign-off, such as full THD sweeps and long two-tone inputs (``make
+model-stress``, ``make model-thd``). Their results are in the document on the
+real-number model and its long records. You can also run the model with three
+transconductors, where G1 takes vin against v1 and no G4 is present. That
+wiring is not a mode of the product, and it is kept to show what the fourth
+transconductor buys.
+
+Layout
+------
+
+The core is drawn by layout/tarq_core.tcl from the kit's device generators
+(``make layout``). Each input pair and its diffusors are drawn A B B A in one
+well, the tail array is point-symmetric with dummies, and C1 and C2 are a 4 by
+4 common-centroid array of cap_cmim units. The core measures 200.4 µm by
+197.2 µm (39,509 µm²), has zero DRC errors and matches its schematic in LVS
+(``signoff run signoff/tarq_core.toml``). The extraction adds about 1 % of
+wiring capacitance to v1 and v2, which lowers f0 by 1.5 % against the
+schematic.
+
+.. image:: tarq_core.png
+
+Changes from the 2 µm original
+------------------------------
+
+TARQ carries the four-transconductor bandpass of the paper on subthreshold
+CMOS bandpass filters that compares the three- and four-transconductor RLC
+prototypes (its design and chip sections). That filter was built in a 2 µm
+process on ±1.25 V with 3.2 pF capacitors and tails of 1.25 nA and 2.5 nA.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Change
+     - Reason
+   * - Single 1.08 V to 1.32 V supply, signal ground at 0.4 vdd
+     - The chip has one supply. 0.4 vdd leaves headroom for the PMOS pairs'
+       tails above the input and for the NMOS mirrors below the outputs at
+       slow_cold, 1.08 V.
+   * - C1 = C2 = 10 pF of cap_cmim (3.2 pF before)
+     - Output noise falls with C. 10 pF meets the specification's noise limit
+       with margin and comes close to the 120 µV stretch row.
+   * - Tails of about 2.9 nA and 5.9 nA at tt (1.25 nA and 2.5 nA before)
+     - G = κ Ib / 3UT must give 1 kHz on 10 pF. The tail unit was sized from G
+       measured in a DC sweep, because this kit's κ (0.85) is not the
+       original's 0.7.
+   * - Input devices w = 4 µm in two fingers, l = 5 µm; diffusors 2 µm by 5 µm
+     - 20 µm² per input device for offset and 1/f noise. The two-finger
+       input device matches the diffusor's width, which brings the linear
+       range near the ideal characteristic.
+   * - Stacked mirror devices (three of 0.35 µm by 10 µm) and stacked tail
+       halves
+     - The kit's MOS models hold L only up to 10 µm, so longer devices are
+       series stacks.
+   * - Cascoded transconductor mirror
+     - The plain stack carried 4.7 % more current at the output than at the
+       diode (offset 2.0 mV at tt). The cascode takes it to 0.06 mV and raises
+       the DC gain from 45 dB to 64 dB.
+   * - Self-cascoded mirrors in both followers
+     - A plain long lv NMOS gains over 20 % in current from its diode voltage
+       to the output voltage in this kit, which gave a 6.6 mV follower offset.
+   * - Thick-oxide trim switches in the legs' drains
+     - Switching the legs' gates to vdd leaked 0.27 of an LSB leg at ff and
+       70 °C. The sg13_hv_pmos in the drains has no gate tunnelling and leaks
+       0.014.
+   * - Two-stage signal-ground follower
+     - The capacitors' signal current flows into vsg. A one-stage follower let
+       vsg follow the input, which a bench referred to vsg did not show.
+   * - Four-bit binary trim on pins, 34 fixed reference legs
+     - cap_cmim moves ±10 % over its corners. The trim covers it in steps of
+       at most 2.9 %, and 34 fixed legs put code 8 at 1 kHz at tt once the
+       cascodes had lowered G by 4.4 %.
+   * - PTAT bias from the chip's generator
+     - A current proportional to absolute temperature holds G, and so f0,
+       flat over 0 °C to 70 °C.
+   * - Output follower OTA
+     - The next stage is 1 pF, which v1 cannot drive without moving the
+       filter.
+
+Curves
+------
+
+The curves are drawn by doc/curves.py from the sign-off run of the
+characteristics above and from the long records on the model.
+
+.. image:: response.png
+
+Response from vin to vout at code 8 at the three corners, and at every trim
+code at tt (extracted core, schematic periphery, ac and trim benches).
+
+.. image:: stress.png
+
+Output under the stress input at tt on transistors with four transconductors,
+and the tracked 1 kHz component of four cases: the transistors with four
+transconductors (extracted core) and with three (schematic copy,
+``signoff sim bench/records.toml stress3``), and the model with four and with
+three.
+
+.. image:: noise.png
+
+Output noise density at tt with the four largest device contributions and
+their integrated shares (extracted core, schematic periphery, noise bench).
+Device names in the core are those of the extraction.
+
+.. image:: thd.png
+
+THD against input amplitude on the model at half, once and twice its centre,
+with four and with three transconductors (``make model-thd``), and the points
+of the distortion search on the transistors at tt at the filter's centre.

@@ -33,6 +33,13 @@ every channel bench. The bias, the signal ground and the output follower stay
 on their schematics. TARQ has no logic, because the trim code arrives on static
 pins, so no logic bench or OpenROAD flow applies.
 
+A SystemVerilog real-number model of the channel (model/) is fitted at each
+corner from the transconductor bench and the capacitances of the extracted
+core, and is compared with the transistors on the centre frequency. It carries
+the long records that sign-off cannot. The datasheet is
+[doc/datasheet.rst](doc/datasheet.rst), and the long records on the model are
+in [doc/model_records.rst](doc/model_records.rst).
+
 ## Results
 
 The table below comes from the sign-off run of revision ace853f in a clean
@@ -107,9 +114,9 @@ are listed in [signoff/pending](signoff/pending).
 
 ## Getting started
 
-You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice, Magic, Python 3 and
-the sign-off command `signoff`, which judges every figure against the
-specification. Only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN
+You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice, Magic, Verilator
+with a C++ compiler, Python 3 and the sign-off command `signoff`, which judges
+every figure against the specification. Only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN
 means that every failure is on the pending list.
 
 Run the filter at the typical corner and print every figure:
@@ -126,6 +133,10 @@ every corner, with the planted faults, is `make signoff`, and `.ci/run` runs the
 tests and the sign-off as CI does. `make crossings` runs the shortest bench of
 each block at four crossings of the supply, temperature and passive ranges
 (outside CI), and `make picture` redraws doc/tarq_core.png from the layout.
+`make model-stress` and `make model-thd` fit the model at tt and run its long
+stress and distortion records (outside CI). `python3 doc/curves.py` draws the
+datasheet's curves from a sign-off run in build/signoff/tarq and from those
+records.
 
 ## Repository
 
@@ -133,7 +144,8 @@ each block at four crossings of the supply, temperature and passive ranges
 |---|---|
 | design/ | one SPICE subcircuit a file; tarq_core.sp is the LVS source of the drawn core |
 | layout/ | the Magic script that draws tarq_core, and the script that pictures it |
-| bench/ | ngspice decks, the trim and distortion searches, the crossings run, the measurement code and the results table |
+| model/ | the SystemVerilog model, its testbench, its parameter fit, the model bench and the long records |
+| bench/ | ngspice decks, the trim and distortion searches, the crossings run, the three-transconductor copy for the records, the measurement code and the results table |
 | signoff/ | tarq.toml (the channel) and tarq_core.toml (the drawn core), their locked limits and the pending list |
-| tests/ | tests of the measurement code, own inputs in tests/cases/, planted faults in tests/faults/ |
-| doc/ | design review table, design notes and the picture of the drawn core |
+| tests/ | tests of the measurement code and the model, own inputs in tests/cases/, planted faults in tests/faults/ |
+| doc/ | datasheet with its curves and their script, model records, design review table, design notes and the picture of the drawn core |
