@@ -74,6 +74,15 @@ def source_label(bench_folder):
     return labels.pop()
 
 
+def figure_source(run, row):
+    """What a row's figure was taken from: the label of its bench's runs, against the model where it is one."""
+    bench = row["figure"].split(".")[0]
+    if not (run / "spec" / bench).is_dir():
+        return "no run"
+    label = source_label(run / "spec" / bench)
+    return f"model against {label}" if bench == "model" else label
+
+
 def typical_value(values):
     """The figure at tt, or the range of its mismatch samples there."""
     words = [(value["where"].split(), value["value"]) for value in values]
@@ -141,11 +150,10 @@ def results(config, run):
         row = by_about.get(entry["Row"])
         if row is None:
             raise ResultsError(f"table row {entry['Row']!r} is in no configuration")
-        bench = row["figure"].split(".")[0]
         typical = typical_value([value for value in values if value["row"] == row["name"]])
         unit = f" ({row['unit']})" if row.get("unit") else ""
         stretch = ", stretch" if row.get("stretch") else ""
-        source = source_label(run / "spec" / bench) if (run / "spec" / bench).is_dir() else "no run"
+        source = figure_source(run, row)
         lines.append(f"| {row['name']}{unit}{stretch} | {entry['Limit']} | {typical} "
                      f"| {entry['Worst']} | {entry['Where']} | {entry['Status']} | {source} |")
     return lines
@@ -195,10 +203,7 @@ def characteristics(config, run):
         samples = [n for n, where in zip(numbers, words) if where[:2] == ["tt", "sample"]]
         typical = f"{nominal[0]:.4g}" if len(nominal) == 1 else (
             f"{statistics.mean(samples):.4g}" if samples else "")
-        bench = row["figure"].split(".")[0]
-        source = source_label(run / "spec" / bench)
-        if bench == "model":
-            source = f"model against {source}"
+        source = figure_source(run, row)
         name = row["name"] + (" (stretch)" if row.get("stretch") else "")
         cells = (name, f"{min(numbers):.4g}", typical, f"{max(numbers):.4g}", row.get("unit", ""),
                  entry["Limit"], source)
