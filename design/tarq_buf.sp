@@ -5,8 +5,11 @@
 XM9 tail vbp vdd vdd sg13_lv_pmos w=32u l=10u ng=64 $ 64 fingers of the 0.5 um unit leg, 15 nA at code 8
 
 * split the tail across the input pair
-XM1 mirror inp tail tail sg13_lv_pmos w=10u l=4u ng=2 $ 40 um2 for 1/f noise, W/L 2.5 keeps it in weak inversion
-XM2 out fb tail tail sg13_lv_pmos w=10u l=4u ng=2
+* The bulk is on vdd because the reverse body bias lowers the slope factor and gives
+* about 3 % more gm from the same current. Note that the gate-to-bulk capacitance then
+* loads v1 and lowers the untrimmed f0 by about 0.6 %.
+XM1 mirror inp tail vdd sg13_lv_pmos w=20u l=4u ng=4 $ 80 um2 for 1/f noise, W/L 5 keeps it in weak inversion
+XM2 out fb tail vdd sg13_lv_pmos w=20u l=4u ng=4
 
 * load the pair with a mirror
 * Each side is a self-cascode because a plain long lv NMOS gains over 20 % in
@@ -14,10 +17,17 @@ XM2 out fb tail tail sg13_lv_pmos w=10u l=4u ng=2
 XM3 mirror mirror cascode1 vss sg13_lv_nmos w=10u l=1u ng=1 $ W/L 430 times the stack below, keeps the stack saturated
 XM5 cascode1 mirror stack1 vss sg13_lv_nmos w=0.7u l=10u ng=1 $ 21 um2 stack of three sets the current and the 1/f noise
 XM7 stack1 mirror stack3 vss sg13_lv_nmos w=0.7u l=10u ng=1
-XM10 stack3 mirror vss vss sg13_lv_nmos w=0.7u l=10u ng=1
+XM10 stack3 mirror degen1 vss sg13_lv_nmos w=0.7u l=10u ng=1
 XM4 out mirror cascode2 vss sg13_lv_nmos w=10u l=1u ng=1
 XM6 cascode2 mirror stack2 vss sg13_lv_nmos w=0.7u l=10u ng=1
 XM8 stack2 mirror stack4 vss sg13_lv_nmos w=0.7u l=10u ng=1
-XM11 stack4 mirror vss vss sg13_lv_nmos w=0.7u l=10u ng=1
+XM11 stack4 mirror degen2 vss sg13_lv_nmos w=0.7u l=10u ng=1
+
+* degenerate the mirror
+* A weak-inversion mirror adds the full shot noise of its current. The drop across
+* each resistor must still leave XM4 saturated at the bottom of a 100 mV output swing
+* at slow_cold, so it cannot grow much further.
+XR1 degen1 vss vss rhigh w=0.5u l=250u b=11 $ about 9.7 MOhm, 76 mV at tt more than halves the mirror's noise
+XR2 degen2 vss vss rhigh w=0.5u l=250u b=11
 
 .ends tarq_buf
