@@ -306,3 +306,34 @@ diffusor fault, which had raised G by 20 %, in the same run folder. The long
 records now refit the model at tt in the same make target
 (``make model-params``) before each record, and the records in the model
 document were all made that way.
+
+Output noise over the stretch row
+---------------------------------
+
+The stretch row noise_stretch read 121.8 uV at tt against 120 uV (sign-off run
+of revision ace853f, extracted core). The output follower carried 15.7 % of
+the noise power, and nothing shapes its noise. Its input pair was almost all
+thermal noise (about 23 uV of channel noise and 15 uV of correlated gate noise
+per device, flicker 0.4 % of the total each), because the pair is deep in weak
+inversion, so a larger pair alone could not help. The mirror's thermal noise
+added 4.6 %. A more current was ruled out.
+
+One attempt was made, and it met the row. Each follower mirror side now stands
+on a 9.7 MOhm rhigh resistor (76 mV at tt), which cuts the mirror's noise
+power by about 56 % and still leaves the output device saturated at the bottom
+of a 100 mV swing at slow_cold. The input pair's bulk moved from its tail to
+vdd, where the reverse body bias gives about 3 % more gm from the same current,
+and the pair grew to 80 um2 for its flicker noise. The noise bench read
+119.28 uV at tt, 131.96 uV at fast_hot and 109.94 uV at slow_cold, the
+follower's share fell to 12.5 %, and the supply current stayed at 74.69 nA
+(``signoff sim`` on revision 371de77, extracted core, schematic periphery).
+The follower's phase margin rose to 85.7 to 86.0 degrees.
+
+The bulk on vdd has a cost. The pair's gate-to-bulk capacitance is no longer
+bootstrapped by the follower and loads v1, which the model bench reads as
+C1 rising from 10.32 pF to 10.46 pF at tt. The untrimmed f0 fell from 990.3 Hz
+to 984.1 Hz and the nominal Q rose from 2.027 to 2.041, so the trim at tt now
+picks code 9, and the worst Q of the 20 samples at slow_cold rose from 2.179 to
+2.193 (limit 2.3). Moving the bulk was worth about 0.76 uV. The resistors and
+the larger pair alone left the figure between 119.85 uV and 120.19 uV in the
+runs made, too close to the row to keep.
