@@ -316,7 +316,7 @@ the noise power, and nothing shapes its noise. Its input pair was almost all
 thermal noise (about 23 uV of channel noise and 15 uV of correlated gate noise
 per device, flicker 0.4 % of the total each), because the pair is deep in weak
 inversion, so a larger pair alone could not help. The mirror's thermal noise
-added 4.6 %. A more current was ruled out.
+added 4.6 %. More supply current was ruled out.
 
 One attempt was made, and it met the row. Each follower mirror side now stands
 on a 9.7 MOhm rhigh resistor (76 mV at tt), which cuts the mirror's noise
