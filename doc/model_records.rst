@@ -40,7 +40,7 @@ G1 takes vin against v1 and no G4 is present. It is kept for comparison only.
 Fit at tt
 ---------
 
-These are the parameters of the model bench run at tt on revision 37f6d75
+These are the parameters of the model bench run at tt on revision 631bd15
 (``make model-params``).
 
 .. list-table::
@@ -71,16 +71,16 @@ These are the parameters of the model bench run at tt on revision 37f6d75
      - 107 kHz and 288 kHz
      - 158 kHz and 424 kHz
 
-C1 is 10.32 pF and C2 10.21 pF on the extracted core, and the follower has a
-gain of 0.99953 and its pole at 41.4 kHz. The curve fits the DC sweep to
-0.034 % of Isat (rms). The model then gives f0 988.09 Hz, Q 2.0145 and
-+0.117 dB, against 990.34 Hz, Q 2.0265 and +0.167 dB on the transistors, so
-the model's centre is 0.23 % low.
+C1 is 10.46 pF and C2 10.21 pF on the extracted core, and the follower has a
+gain of 0.99962 and its pole at 38.7 kHz. The curve fits the DC sweep to
+0.034 % of Isat (rms). The model then gives f0 981.05 Hz, Q 2.029 and
++0.117 dB, against 984.06 Hz, Q 2.041 and +0.169 dB on the transistors, so
+the model's centre is 0.31 % low.
 
 Stress records
 --------------
 
-``make model-stress`` ran on revision 37f6d75. The tone is the specification's
+``make model-stress`` ran on revision 631bd15. The tone is the specification's
 50 mV at 1 kHz, and the blocker at 105 Hz starts at 10 ms. The rise is the
 largest reading of the 1 kHz component in dB over its value for the tone
 alone, and the recovery is counted in 1 kHz cycles, both read as the stress
@@ -97,62 +97,63 @@ row reads them.
      - Three: recovery (cycles)
    * - 400 mV (specification)
      - 38.1 ms (4 cycles)
-     - -5.89
+     - -5.87
      - 1.8
-     - +0.68
-     - 2.5
+     - +0.64
+     - 2.4
    * - 400 mV
      - 2 s
-     - -5.83
+     - -5.82
      - 1.9
-     - +0.68
-     - 2.6
+     - +0.64
+     - 2.5
    * - 100 mV
      - 38.1 ms
      - -1.26
      - 1.3
-     - -0.16
-     - 0.7
+     - -0.19
+     - 0.9
    * - 200 mV
      - 38.1 ms
-     - -3.83
+     - -3.82
      - 1.8
-     - -1.01
+     - -1.03
      - 1.9
    * - 700 mV
      - 38.1 ms
-     - -4.74
-     - 1.8
-     - +3.95
-     - 2.2
+     - -4.71
+     - 1.7
+     - +4.13
+     - 2.3
    * - 1 V
      - 38.1 ms
-     - -4.14
+     - -4.13
      - 1.7
-     - +7.39
-     - 4.0
+     - +5.05
+     - 3.0
 
 With four transconductors the 1 kHz component falls while the blocker is on,
 at every amplitude and over the whole 2 s record. With three, it rises above
-the tone's own level: by 0.68 dB at the specification's 400 mV and by 7.4 dB
-at 1 V, which misses the specification's 1 dB. Note that the three-transconductor
-channel meets the stress row at 400 mV with only 0.3 dB to spare, so the
-specification's input alone does not tell the two apart by much.
+the tone's own level: by 0.64 dB at the specification's 400 mV, by 4.1 dB at
+700 mV and by 5.1 dB at 1 V, which misses the specification's 1 dB. Note that
+the three-transconductor channel meets the stress row at 400 mV with only
+0.36 dB to spare, so the specification's input alone does not tell the two
+apart by much.
 
 The same ``make model-stress`` ran one transistor check of that comparison,
 ``signoff sim bench/records.toml stress3 --corner tt``, on a copy of the core
 wired with three transconductors (schematic, not a mode of the product). It
-reads a rise of +0.69 dB and a recovery of 2.6 cycles, against +0.68 dB and 2.5
+reads a rise of +0.64 dB and a recovery of 2.5 cycles, against +0.64 dB and 2.4
 cycles from the model. The stress bench on the extracted four-transconductor
-core at tt reads -5.96 dB and 1.8 cycles (``signoff sim signoff/tarq.toml
-stress --corner tt`` on revision b614828), against -5.89 dB and 1.8 cycles from
+core at tt reads -5.95 dB and 1.8 cycles (``signoff sim signoff/tarq.toml
+stress --corner tt`` on revision 631bd15), against -5.87 dB and 1.8 cycles from
 the model.
 
 THD records
 -----------
 
-``make model-thd`` ran on revision d87453a, with tones at half, once and twice
-the model's centre of 988.1 Hz. THD is read over ten whole periods after 30 ms.
+``make model-thd`` ran on revision 631bd15, with tones at half, once and twice
+the model's centre of 981.1 Hz. THD is read over ten whole periods after 30 ms.
 
 .. list-table::
    :header-rows: 1
@@ -160,17 +161,17 @@ the model's centre of 988.1 Hz. THD is read over ten whole periods after 30 ms.
    * - Tone
      - Four: 1 % THD at
      - Three: 1 % THD at
-   * - 494 Hz
+   * - 491 Hz
      - 46.1 mV
-     - 52.5 mV
-   * - 988 Hz
-     - 116.3 mV
-     - 123.3 mV
-   * - 1976 Hz
+     - 52.4 mV
+   * - 981 Hz
+     - 116.8 mV
+     - 121.4 mV
+   * - 1962 Hz
      - 78.4 mV
      - 83.3 mV
 
-At the centre the model reaches 1 % THD at 116.3 mV peak, where the distortion
+At the centre the model reaches 1 % THD at 116.8 mV peak, where the distortion
 search on the extracted transistors at tt reads 108.5 mV (sign-off run of
 revision ace853f). Below 20 mV the model's THD settles near 0.003 % at the
 centre. This floor is the second harmonic of the fitted offsets, which grows
