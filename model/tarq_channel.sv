@@ -19,7 +19,7 @@ module tarq_channel
 
   real i2, i3, i4, follower_decay;
 
-  // input and damping
+  // drive and damp v1
   // With three transconductors G1 takes vin against v1 and damps v1 itself.
   generate
     if (OTAS == 4) begin : four
@@ -31,7 +31,7 @@ module tarq_channel
     end
   endgenerate
 
-  // resonator
+  // close the gyrator
   tarq_ota g3 (.clk, .step_s, .fit(fit.full), .inp(0.0), .inn(v2), .out(v1), .iout(i3));
   tarq_ota g2 (.clk, .step_s, .fit(fit.full), .inp(v1), .inn(0.0), .out(v2), .iout(i2));
 
@@ -41,13 +41,13 @@ module tarq_channel
     vout = 0.0;
   end
 
-  // C1 dv1/dt = I1 + I3 + I4 and C2 dv2/dt = I2, every current into its node
+  // integrate C1 dv1/dt = I1 + I3 + I4 and C2 dv2/dt = I2, every current into its node
   always @(posedge clk) begin
     v1 <= v1 + step_s * (i1 + i3 + i4) / fit.c1_f;
     v2 <= v2 + step_s * i2 / fit.c2_f;
   end
 
-  // output follower, one pole
+  // follow v1 through one pole
   assign follower_decay = $exp(-2.0 * PI * fit.buffer_pole_hz * step_s);
 
   always @(posedge clk)

@@ -16,7 +16,7 @@ module tarq_model_tb;
   real v1_three, v2_three, i1_three;
   // verilator lint_on UNUSEDSIGNAL
 
-  // stimulus: two gated tones and a pulse
+  // hold the stimulus, two gated tones and a pulse
   real tone_amp[2], tone_hz[2], tone_on[2], tone_off[2];
   real pulse_amp, pulse_on, pulse_width, stop_s;
   longint every;

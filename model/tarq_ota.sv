@@ -16,7 +16,7 @@ module tarq_ota
 
   real x, static_a, lag_a, decay, direct;
 
-  // saturating characteristic fitted to the DC sweep
+  // saturate as the characteristic fitted to the DC sweep
   // The argument is clipped where the curve is flat, to keep cosh finite.
   always_comb begin
     x = fit.slope_per_v * (inp - inn - fit.offset_v);
@@ -25,7 +25,7 @@ module tarq_ota
     static_a = fit.bias_a + fit.isat_a * $sinh(x) / (fit.shape + $cosh(x));
   end
 
-  // mirror doublet (1 + s/wz) / (1 + s/wp)
+  // pass the mirror doublet (1 + s/wz) / (1 + s/wp)
   // The pole is discretised exactly for a current held over one step.
   always_comb begin
     decay = $exp(-2.0 * PI * fit.pole_hz * step_s);
