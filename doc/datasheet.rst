@@ -136,8 +136,8 @@ current drawn by an ideal source in the testbench.
 
 .. include:: characteristics.rst
 
-The characteristics come from the sign-off run named in the first table's
-header, ``signoff run signoff/tarq.toml``, on transistors at three corners:
+The characteristics come from the sign-off run named above the first table
+(``signoff run signoff/tarq.toml``), on transistors at three corners:
 tt (1.2 V, 27 °C), slow_cold (ss, 1.08 V, 0 °C, high resistance and
 capacitance) and fast_hot (ff, 1.32 V, 70 °C, low resistance and capacitance).
 "Extracted core, schematic periphery" means that tarq_core was simulated from
@@ -164,10 +164,14 @@ Mismatch
 
 The spread table above gives f0, Q, peak gain and the output offset (vout
 against vsg at the operating point) over the 20 mismatch samples of the ac
-bench at each corner, untrimmed at code 8. Trim takes out the f0 spread of
-one part. Q and the peak gain are not trimmed, so their spread is what you get.
-The worst Q of all samples, with the source on a quiet 0.4 vdd, is the maximum
-of row ground_q.
+bench at each corner, untrimmed at code 8. The untrimmed f0 has a sigma of
+about 15.6 Hz (1.6 %), which trim takes out for each part. Q and the peak gain
+are not trimmed, so their spread is what you get: the peak gain has a sigma of
+0.25 dB to 0.35 dB, and the worst Q of the 60 samples is 2.19. With the source
+on a quiet 0.4 vdd (row ground_q) the worst Q is 2.22, against the
+specification's 2.3. The output offset has a sigma of about 2 mV and stays
+within -4.7 mV to +3.3 mV over the 60 samples. The nominal offset is at most
+0.11 mV (at fast_hot).
 
 Signal ground
 -------------
@@ -177,7 +181,8 @@ and driven by a two-stage follower with a Miller capacitor and nulling
 resistor. Both filter capacitors return to vsg, so their signal current flows
 into it, and the follower must hold vsg stiff at audio frequencies. The ground
 bench drives vin from a quiet 0.4 vdd instead of from vsg and reads how far vsg
-moves per volt of input at 1 kHz. You should read vout against vsg, because
+moves per volt of input at 1 kHz: 18.3 mV/V at tt, 18.4 mV/V at slow_cold and
+16.6 mV/V at fast_hot. You should read vout against vsg, because
 noise and ripple on vsg are common to vin, v1, v2 and vout. A source referred
 to a quiet 0.4 vdd, as a shared preamplifier would be, sees the same filter
 (rows ground_q and ground_peak_gain). Do not load vsg with more than the next
@@ -188,20 +193,20 @@ Trimming one part
 -----------------
 
 A set trim bit removes its group of reference legs, so a higher code gives
-more current and a higher f0. Code 8 is the untrimmed centre. The span runs
-from about -16 % (code 0) to +20 % (code 15) about code 8, in monotonic steps
-of 2.0 % to 2.9 %, and one code scales every current together, so Q and the
-peak gain do not move with the code. To trim one part:
+more current and a higher f0. Code 8 is the untrimmed centre (984 Hz at tt).
+The span runs from about -16 % (code 0) to +20 % (code 15) about code 8, in
+monotonic steps of 2.0 % to 3.0 %, and one code scales every current together,
+so Q and the peak gain do not move with the code. To trim one part:
 
 1. Hold the part at 27 °C and 1.2 V with its PTAT current applied.
 2. Measure f0 at code 8 with a small tone sweep read against vsg.
-3. Step the code towards 1 kHz, one code per 2.0 % to 2.9 % of error, and
+3. Step the code towards 1 kHz, one code per 2.0 % to 3.0 % of error, and
    measure again.
 4. Keep the code whose f0 lies nearest 1 kHz, and hold it on the trim pins
    over supply and temperature.
 
 The trim bench does exactly this for each process corner's nominal device and
-gives codes 8 (tt), 12 (slow_cold) and 4 (fast_hot). The held centre stays
+gives codes 9 (tt), 12 (slow_cold) and 4 (fast_hot). The held centre stays
 within the specification's 5 % over supply and temperature (row f0_trimmed).
 Each off switch leaks under 2 % of an LSB leg at 70 °C (row trim_leakage).
 
@@ -240,8 +245,8 @@ The SystemVerilog model in model/ holds four saturating transconductors and
 the two capacitors, with the output follower as one pole. The model bench
 fits every parameter at the corner from runs it makes itself: the
 transconductor bench for both sizes, and the capacitance of v1 and v2 against
-vsg on the extracted core. Its centre agrees with the transistors' within 1 %
-at every corner (row model_agreement). The model carries the records that are
+vsg on the extracted core. Its centre lies 0.31 % (tt), 0.22 % (slow_cold) and
+0.81 % (fast_hot) below the transistors' (row model_agreement). The model carries the records that are
 too long for sign-off, such as full THD sweeps and long two-tone inputs (``make
 model-stress``, ``make model-thd``). Their results are in the document on the
 real-number model and its long records. You can also run the model with three
@@ -312,8 +317,8 @@ process on ±1.25 V with 3.2 pF capacitors and tails of 1.25 nA and 2.5 nA.
        vsg follow the input, which a bench referred to vsg did not show.
    * - Four-bit binary trim on pins, 34 fixed reference legs
      - cap_cmim moves ±10 % over its corners. The trim covers it in steps of
-       at most 2.9 %, and 34 fixed legs put code 8 at 1 kHz at tt once the
-       cascodes had lowered G by 4.4 %.
+       at most 3.0 %, and 34 fixed legs put code 8 within one step of 1 kHz
+       at tt once the cascodes had lowered G by 4.4 %.
    * - PTAT bias from the chip's generator
      - A current proportional to absolute temperature holds G, and so f0,
        flat over 0 °C to 70 °C.
@@ -325,7 +330,8 @@ Curves
 ------
 
 The curves are drawn by doc/curves.py from the sign-off run of the
-characteristics above and from the long records on the model.
+characteristics above and from the long records on the model, which ran on
+revision 631bd15 (``make model-stress`` and ``make model-thd``, the same design).
 
 .. image:: response.png
 

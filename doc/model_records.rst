@@ -172,7 +172,7 @@ the model's centre of 981.1 Hz. THD is read over ten whole periods after 30 ms.
      - 83.3 mV
 
 At the centre the model reaches 1 % THD at 116.8 mV peak, where the distortion
-search on the extracted transistors at tt reads 108.5 mV (sign-off run of
-revision ace853f). Below 20 mV the model's THD settles near 0.003 % at the
+search on the extracted transistors at tt reads 108.8 mV (sign-off run of
+revision b1c7ddc). Below 20 mV the model's THD settles near 0.003 % at the
 centre. This floor is the second harmonic of the fitted offsets, which grows
 with the amplitude as the fundamental does.

@@ -42,7 +42,7 @@ in [doc/model_records.rst](doc/model_records.rst).
 
 ## Results
 
-The table below comes from the sign-off run of revision ace853f in a clean
+The table below comes from the sign-off run of revision b1c7ddc in a clean
 clone (`.ci/run`), printed by `python3 bench/results.py signoff/tarq.toml
 build/signoff/tarq`. The tt column holds the nominal figure, or the range of the
 20 fixed-seed mismatch samples where a row has them, and the worst case is over
@@ -54,39 +54,40 @@ while any cell of a bench is undrawn.
 
 | Row | Limit | tt | Worst | Where | Status | Source |
 |---|---|---|---|---|---|---|
-| f0_trimmed (Hz) | at least 950, at most 1050 | 990.34 | 1011.5 | fast_hot | met on the schematic | extracted core, schematic periphery |
-| q | at least 1.7, at most 2.3 | 1.8887 to 2.1661 (20 samples) | 2.1791 | slow_cold sample 17 | met on the schematic | extracted core, schematic periphery |
-| peak_gain (dB) | at least -1.5, at most 1.5 | 0.16673 | 0.16673 | tt | met on the schematic | extracted core, schematic periphery |
-| noise (uV rms) | at most 200 | 121.81 | 134.65 | fast_hot | met on the schematic | extracted core, schematic periphery |
-| thd_amplitude (mV peak) | at least 20 | 108.54 | 99.395 | slow_cold | met on the schematic | extracted core, schematic periphery |
-| stress_rise (dB) | at most 1 | -5.963 | -5.2789 | slow_cold | met on the schematic | extracted core, schematic periphery |
+| f0_trimmed (Hz) | at least 950, at most 1050 | 1007.9 | 986.77 | slow_cold | met on the schematic | extracted core, schematic periphery |
+| q | at least 1.7, at most 2.3 | 1.9018 to 2.1813 (20 samples) | 2.1931 | slow_cold sample 17 | met on the schematic | extracted core, schematic periphery |
+| peak_gain (dB) | at least -1.5, at most 1.5 | 0.16948 | 0.16948 | tt | met on the schematic | extracted core, schematic periphery |
+| noise (uV rms) | at most 200 | 119.28 | 131.96 | fast_hot | met on the schematic | extracted core, schematic periphery |
+| thd_amplitude (mV peak) | at least 20 | 108.82 | 99.726 | slow_cold | met on the schematic | extracted core, schematic periphery |
+| stress_rise (dB) | at most 1 | -5.9502 | -5.2095 | slow_cold | met on the schematic | extracted core, schematic periphery |
 | stress_recovery (cycles) | at most 5 | 1.8 | 1.8 | tt | met on the schematic | extracted core, schematic periphery |
-| supply_current (nA) | at most 100 | 74.6926 | 74.693 | tt | met on the schematic | extracted core, schematic periphery |
+| supply_current (nA) | at most 100 | 74.6865 | 74.686 | tt | met on the schematic | extracted core, schematic periphery |
 | trim_leakage | at most 0.1 | 0.00565699 | 0.014126 | fast_hot temp=70 | met on the schematic | schematic |
-| function_typical (dB) | at least -1.5, at most 1.5 | 0.15667 | 0.15667 | tt | met on the schematic | extracted core, schematic periphery |
-| function (dB) | at least -3, at most 3 | 0.15667 | -0.6249 | slow_cold | met on the schematic | extracted core, schematic periphery |
-| vsg_stability (deg) | at least 60 | 101.45 | 78.676 | slow_cold | met on the schematic | extracted core, schematic periphery |
-| buffer_stability (deg) | at least 60 | 83.337 | 83.138 | fast_hot | met on the schematic | extracted core, schematic periphery |
-| model_agreement (%) | at least -3, at most 3 |  |  |  | not measured | no run |
-| noise_stretch (uV rms), stretch | at most 120 | 121.81 | 121.81 | tt | missed on the schematic (stretch) | extracted core, schematic periphery |
-| dynamic_range (dB), stretch | at least 40 | 56.155 | 56.155 | tt | met on the schematic (stretch) | extracted core, schematic periphery |
-| ground_q | at least 1.7, at most 2.3 | 1.9127 to 2.1979 (20 samples) | 2.2102 | slow_cold sample 17 | met on the schematic | extracted core, schematic periphery |
-| ground_peak_gain (dB) | at least -1.5, at most 1.5 | 0.2603 | 0.2603 | tt | met on the schematic | extracted core, schematic periphery |
-| function_late_bias (dB) | at least -1.5, at most 1.5 | 0.15663 | 0.15663 | tt ptat_delay=1m | met on the schematic | extracted core, schematic periphery |
+| function_typical (dB) | at least -1.5, at most 1.5 | 0.144 | 0.144 | tt | met on the schematic | extracted core, schematic periphery |
+| function (dB) | at least -3, at most 3 | 0.144 | -0.71701 | slow_cold | met on the schematic | extracted core, schematic periphery |
+| vsg_stability (deg) | at least 60 | 98.819 | 79.865 | fast_hot | met on the schematic | extracted core, schematic periphery |
+| buffer_stability (deg) | at least 60 | 85.737 | 85.737 | tt | met on the schematic | extracted core, schematic periphery |
+| model_agreement (%) | at least -3, at most 3 | -0.30532 | -0.81212 | fast_hot | met on the schematic | model against extracted core, schematic periphery |
+| noise_stretch (uV rms), stretch | at most 120 | 119.28 | 119.28 | tt | met on the schematic (stretch) | extracted core, schematic periphery |
+| dynamic_range (dB), stretch | at least 40 | 56.362 | 56.362 | tt | met on the schematic (stretch) | extracted core, schematic periphery |
+| ground_q | at least 1.7, at most 2.3 | 1.9257 to 2.2127 (20 samples) | 2.2239 | slow_cold sample 17 | met on the schematic | extracted core, schematic periphery |
+| ground_peak_gain (dB) | at least -1.5, at most 1.5 | 0.26176 | 0.26176 | tt | met on the schematic | extracted core, schematic periphery |
+| function_late_bias (dB) | at least -1.5, at most 1.5 | 0.14387 | 0.14387 | tt ptat_delay=1m | met on the schematic | extracted core, schematic periphery |
 
-The same run spreads f0, Q and the peak gain over the 20 mismatch samples of
-the ac bench at each corner as below (printed by the same script from each
-sample's run folder). f0 is untrimmed at code 8 here.
+The same run spreads f0, Q, the peak gain and the output offset (vout against
+vsg at the operating point, in mV) over the 20 mismatch samples of the ac bench
+at each corner as below (printed by the same script from each sample's run
+folder). f0 is untrimmed at code 8 here.
 
-| Corner | f0_hz | q | peak_gain_db |
-|---|---|---|---|
-| fast_hot | 1074 to 1124 (sigma 14.9) | 1.911 to 2.137 (sigma 0.0614) | -0.3655 to 0.5721 (sigma 0.247) |
-| slow_cold | 863.9 to 918.4 (sigma 15.8) | 1.87 to 2.179 (sigma 0.0824) | -0.4999 to 0.7484 (sigma 0.348) |
-| tt | 955.5 to 1010 (sigma 15.8) | 1.889 to 2.166 (sigma 0.0743) | -0.4051 to 0.7113 (sigma 0.308) |
+| Corner | f0_hz | q | peak_gain_db | offset_mv |
+|---|---|---|---|---|
+| fast_hot | 1065 to 1114 (sigma 14.8) | 1.925 to 2.152 (sigma 0.0619) | -0.3683 to 0.5692 (sigma 0.247) | -4.469 to 2.468 (sigma 1.88) |
+| slow_cold | 858.4 to 912.6 (sigma 15.7) | 1.882 to 2.193 (sigma 0.083) | -0.4965 to 0.7521 (sigma 0.348) | -4.389 to 3.241 (sigma 2.07) |
+| tt | 948.8 to 1002 (sigma 15.6) | 1.902 to 2.181 (sigma 0.0748) | -0.4025 to 0.7137 (sigma 0.308) | -4.629 to 2.822 (sigma 2) |
 
 The drawn core alone passes `signoff run signoff/tarq_core.toml` (SIGNOFF PASS
 in the same run): zero DRC errors, an LVS match, 39,509 um2, and core_q of
-2.0266 at tt and 2.0272 at worst (fast_hot), read on v1 with the extracted core and
+2.0408 at tt and 2.042 at worst (fast_hot), read on v1 with the extracted core and
 the periphery on its schematics, which the core deck includes.
 
 A negative stress rise means that the 1 kHz output component falls while the
@@ -97,8 +98,11 @@ and temperature. The rows ground_q, ground_peak_gain and function_late_bias are
 the project's own: the first two hang the source on a quiet 0.4 vdd, and the
 last powers the channel up with the PTAT current arriving 1 ms after the supply.
 
-Rows that are not met, and parts of the specification that are not built yet,
-are listed in [signoff/pending](signoff/pending).
+model_agreement compares the centre of the real-number model, fitted at the
+corner from block runs, with the transistors' at code 8. Both configurations
+ended in SIGNOFF PASS in this run. Rows that are not met, and parts of the
+specification that are not built yet, would be listed in
+[signoff/pending](signoff/pending), which is empty at this revision.
 
 ## Pins
 
