@@ -4,7 +4,7 @@ PYTHON ?= python3
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := ac ground trim noise thd stress idle leak func stab dr gm
+BENCHES := ac ground trim noise thd stress idle leak func stab dr model gm
 
 .PHONY: setup tt test signoff crossings model-params model-stress model-thd layout picture lock clean
 
