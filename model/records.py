@@ -86,17 +86,30 @@ def thd(params):
                   flush=True)
             table.append(f"{frequency:.3f} {millivolts} {figures['four']:.6e} {figures['three']:.6e}")
         for column, values in sweep.items():
-            print(f"  {column}: 1 % THD at {crossing(AMPLITUDES_MV, values):.1f} mV")
+            amplitude = crossing(AMPLITUDES_MV, values)
+            reached = f"at {amplitude:.1f} mV" if amplitude else f"not reached by {AMPLITUDES_MV[-1]} mV"
+            print(f"  {column}: 1 % THD {reached}")
     (OUT / "thd_sweep.txt").write_text("\n".join(table) + "\n")
 
 
 def crossing(amplitudes, distortions, target=0.01):
-    """Amplitude where THD first reaches the target, interpolated on log scales."""
+    """Amplitude where THD first reaches the target, interpolated on log scales.
+
+    Returns None when the sweep stays below the target.
+    """
+    if len(amplitudes) != len(distortions) or len(amplitudes) < 2:
+        raise measure.MeasurementError("amplitudes and distortions do not pair up")
+    if not all(a > 0 and d > 0 and math.isfinite(d) for a, d in zip(amplitudes, distortions)):
+        raise measure.MeasurementError("an amplitude or distortion is not positive")
+    if any(b <= a for a, b in zip(amplitudes, amplitudes[1:])):
+        raise measure.MeasurementError("amplitudes do not rise")
+    if distortions[0] >= target:
+        raise measure.MeasurementError(f"THD is already {100 * target:g} % at the first amplitude")
     for k in range(1, len(amplitudes)):
-        if distortions[k] >= target > distortions[k - 1]:
+        if distortions[k] >= target:
             share = math.log(target / distortions[k - 1]) / math.log(distortions[k] / distortions[k - 1])
             return amplitudes[k - 1] * (amplitudes[k] / amplitudes[k - 1]) ** share
-    return math.nan
+    return None
 
 
 if __name__ == "__main__":

@@ -9,6 +9,7 @@ import pytest
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "model"))
 import bench  # noqa: E402
+import records  # noqa: E402
 import fit  # noqa: E402
 import model  # noqa: E402
 from measure import MeasurementError  # noqa: E402
@@ -206,3 +207,17 @@ def test_record_reader_refuses_garbled_record(tmp_path):
     path.write_text("time vin v1 v2 four three i1\n0 0 0 0 0 0 0\n1e-6 0 0 0 x 0 0\n")
     with pytest.raises(MeasurementError):
         model.read_record(path)
+
+
+# THD crossing of the records
+
+def test_crossing_interpolates_on_log_scales():
+    assert records.crossing([5, 10, 20, 40], [0.001, 0.005, 0.02, 0.05]) == pytest.approx(10 * 2 ** 0.5)
+    assert records.crossing([5, 10, 20], [0.001, 0.002, 0.005]) is None
+
+
+@pytest.mark.parametrize("amplitudes, distortions", [([5, 10], [0.001]), ([5, 10], [0.02, 0.05]),
+                                                     ([10, 5], [0.001, 0.02]), ([5, 10], [math.nan, 0.02])])
+def test_crossing_refuses_bad_sweeps(amplitudes, distortions):
+    with pytest.raises(MeasurementError):
+        records.crossing(amplitudes, distortions)
