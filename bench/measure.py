@@ -189,6 +189,14 @@ def thd(time, value, frequency, harmonics=9):
     return math.sqrt(sum(a * a for a in amplitudes[1:])) / amplitudes[0]
 
 
+def settled_thd(time, value, frequency, periods=10):
+    """THD of the last whole periods of a tone record, resampled at 200 points a period."""
+    period = 1 / frequency
+    time, value = resample(time, value, period / 200)
+    last = time >= time[-1] - periods * period + period / 400
+    return thd(time[last], value[last], frequency)
+
+
 def amplitude_at_thd(thd_of, low, high, target=0.01, resolution=0.5, steps=6):
     """Smallest amplitude in [low, high] where thd_of crosses target, by bisection.
 

@@ -96,10 +96,7 @@ def distortion_search(tag):
         folder = simulate("tone.sp", f"{tag}_{millivolts:07.3f}mV",
                           {"amp": f"{millivolts:.4f}m", "freq": f"{f0:.4f}"})
         table = measure.read_table(folder / "tone.txt", ["y"])
-        period = 1 / f0
-        time, value = measure.resample(table["scale"], table["y"], period / 200)
-        last = time >= time[-1] - 10 * period + period / 400
-        distortion = measure.thd(time[last], value[last], f0)
+        distortion = measure.settled_thd(table["scale"], table["y"], f0)
         print(f"  {millivolts:8.3f} mV peak  THD {100 * distortion:7.4f} %")
         return distortion
 

@@ -133,10 +133,7 @@ def thd(spec, model_folder, out):
             raise measure.MeasurementError(f"{folder}: no tone frequency in run.sp")
         frequency = float(match.group(1))
         tone = measure.read_table(folder / "tone.txt", ["y"])
-        period = 1 / frequency
-        time, value = measure.resample(tone["scale"], tone["y"], period / 200)
-        last = time >= time[-1] - 10 * period + period / 400
-        points.append((amplitude, measure.thd(time[last], value[last], frequency)))
+        points.append((amplitude, measure.settled_thd(tone["scale"], tone["y"], frequency)))
     if not points:
         raise measure.MeasurementError("distortion run holds no tone")
     points.sort()

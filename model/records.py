@@ -4,8 +4,6 @@ import math
 import pathlib
 import sys
 
-import numpy as np
-
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "bench"))
 import measure  # noqa: E402
@@ -62,12 +60,8 @@ def thd_at(executable, params, amplitude, frequency, settle=30e-3, periods=10):
     stop = settle + periods * period
     record = model.run(executable, params, OUT / "tone.txt", tone1_v=amplitude, tone1_hz=frequency,
                        stop=stop, every=5)
-    figures = {}
-    for column in ("four", "three"):
-        time, value = measure.resample(record["time"], record[column], period / 200)
-        last = time >= time[-1] - periods * period + period / 400
-        figures[column] = measure.thd(time[last], value[last], frequency)
-    return figures
+    return {column: measure.settled_thd(record["time"], record[column], frequency, periods)
+            for column in ("four", "three")}
 
 
 def thd(params):

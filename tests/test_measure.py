@@ -155,6 +155,20 @@ def test_short_record_fails():
 
 # Distortion
 
+def test_settled_thd_reads_the_last_periods():
+    time = np.arange(0, 30e-3, 1e-6)
+    settled = np.sin(2 * math.pi * 1e3 * time) + 0.02 * np.sin(2 * math.pi * 3e3 * time)
+    record = np.where(time < 15e-3, 5 * np.sin(2 * math.pi * 2e3 * time), settled)
+    assert measure.settled_thd(time, record, 1e3) == pytest.approx(0.02, rel=1e-3)
+    assert measure.settled_thd(time, record, 1e3, periods=20) > 0.05
+
+
+def test_settled_thd_refuses_a_garbled_time_axis():
+    time = np.arange(0, 20e-3, 1e-6)
+    with pytest.raises(measure.MeasurementError):
+        measure.settled_thd(time[::-1], np.sin(2 * math.pi * 1e3 * time), 1e3)
+
+
 def test_thd_known_harmonics():
     time = np.arange(0, 10e-3, STEP)
     record = tone(time, 0.1, 1e3) + tone(time, 0.001, 3e3) + 0.3
