@@ -134,23 +134,32 @@ def spread(bench_folder, names):
     return table
 
 
-def results(config, run):
-    """Lines of the results table of one sign-off run."""
-    rows = spec_rows(config)
-    by_about = {row.get("about", row["name"]): row for row in rows}
+def run_rows(config, run):
+    """Each line of a run's spec table with its configuration row and its values."""
+    by_about = {row.get("about", row["name"]): row for row in spec_rows(config)}
     table = read_markdown(run / "spec" / "table.md")
     try:
         with open(run / "spec" / "values.csv") as handle:
             values = list(csv.DictReader(handle))
     except OSError as error:
         raise ResultsError(f"cannot read the values: {error}") from error
-
-    lines = ["| Row | Limit | tt | Worst | Where | Status | Source |", "|---|---|---|---|---|---|---|"]
     for entry in table:
         row = by_about.get(entry["Row"])
         if row is None:
             raise ResultsError(f"table row {entry['Row']!r} is in no configuration")
-        typical = typical_value([value for value in values if value["row"] == row["name"]])
+        yield entry, row, [value for value in values if value["row"] == row["name"]]
+
+
+def rst_row(cells):
+    """One row of an RST list-table."""
+    return [f"   {'*' if k == 0 else ' '} - {cell}".rstrip() for k, cell in enumerate(cells)]
+
+
+def results(config, run):
+    """Lines of the results table of one sign-off run."""
+    lines = ["| Row | Limit | tt | Worst | Where | Status | Source |", "|---|---|---|---|---|---|---|"]
+    for entry, row, figures in run_rows(config, run):
+        typical = typical_value(figures)
         unit = f" ({row['unit']})" if row.get("unit") else ""
         stretch = ", stretch" if row.get("stretch") else ""
         source = figure_source(run, row)
@@ -175,23 +184,9 @@ def characteristics(config, run):
     Typical is the figure at tt, or the mean of the tt samples where the row has
     no nominal run there.
     """
-    rows = spec_rows(config)
-    by_about = {row.get("about", row["name"]): row for row in rows}
-    table = read_markdown(run / "spec" / "table.md")
-    try:
-        with open(run / "spec" / "values.csv") as handle:
-            values = list(csv.DictReader(handle))
-    except OSError as error:
-        raise ResultsError(f"cannot read the values: {error}") from error
-
     lines = [".. list-table::", "   :header-rows: 1", ""]
-    for cells in (("Row", "Min", "Typ", "Max", "Unit", "Limit", "Source"),):
-        lines += [f"   {'*' if k == 0 else ' '} - {cell}" for k, cell in enumerate(cells)]
-    for entry in table:
-        row = by_about.get(entry["Row"])
-        if row is None:
-            raise ResultsError(f"table row {entry['Row']!r} is in no configuration")
-        figures = [value for value in values if value["row"] == row["name"]]
+    lines += rst_row(("Row", "Min", "Typ", "Max", "Unit", "Limit", "Source"))
+    for entry, row, figures in run_rows(config, run):
         try:
             numbers = [float(value["value"]) for value in figures]
         except ValueError as error:
@@ -207,7 +202,7 @@ def characteristics(config, run):
         name = row["name"] + (" (stretch)" if row.get("stretch") else "")
         cells = (name, f"{min(numbers):.4g}", typical, f"{max(numbers):.4g}", row.get("unit", ""),
                  entry["Limit"], source)
-        lines += [f"   {'*' if k == 0 else ' '} - {cell}".rstrip() for k, cell in enumerate(cells)]
+        lines += rst_row(cells)
     return lines
 
 
@@ -215,11 +210,10 @@ def spread_rst(run, bench="ac", names=("f0_hz", "q", "peak_gain_db", "offset_mv"
     """The mismatch spread of one bench as an RST table of least, greatest and sigma."""
     table = spread(run / "spec" / bench, list(names))
     lines = [".. list-table::", "   :header-rows: 1", ""]
-    header = ("Corner",) + tuple(names)
-    lines += [f"   {'*' if k == 0 else ' '} - {cell}" for k, cell in enumerate(header)]
+    lines += rst_row(("Corner",) + tuple(names))
     for corner, figures in table.items():
-        cells = (corner,) + tuple(f"{low:.4g} to {high:.4g}, sigma {sigma:.3g}" for low, high, sigma in figures.values())
-        lines += [f"   {'*' if k == 0 else ' '} - {cell}" for k, cell in enumerate(cells)]
+        lines += rst_row((corner,) + tuple(f"{low:.4g} to {high:.4g}, sigma {sigma:.3g}"
+                                           for low, high, sigma in figures.values()))
     return lines
 
 
