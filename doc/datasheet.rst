@@ -136,6 +136,10 @@ current drawn by an ideal source in the testbench.
 
 .. include:: characteristics.rst
 
+Unless a figure names another run, every figure in this datasheet comes from
+that sign-off run, on transistors with the extracted core and the schematic
+periphery, and a figure of the real-number model says so.
+
 The characteristics come from the sign-off run named above the first table
 (``signoff run signoff/tarq.toml``), on transistors at three corners:
 tt (1.2 V, 27 °C), slow_cold (ss, 1.08 V, 0 °C, high resistance and
@@ -262,9 +266,10 @@ The core is drawn by layout/tarq_core.tcl from the kit's device generators
 well, the tail array is point-symmetric with dummies, and C1 and C2 are a 4 by
 4 common-centroid array of cap_cmim units. The core measures 200.4 µm by
 197.2 µm (39,509 µm²), has zero DRC errors and matches its schematic in LVS
-(``signoff run signoff/tarq_core.toml``). The extraction adds about 1 % of
-wiring capacitance to v1 and v2, which lowers f0 by 1.5 % against the
-schematic.
+(``signoff run signoff/tarq_core.toml`` in the same clean-clone run). The
+extraction adds about 1 % of wiring capacitance to v1 and v2, which lowered f0
+by 1.5 % against the schematic core (ac bench at revision 60f5c04, compared in
+the design notes).
 
 .. image:: tarq_core.png
 
@@ -275,6 +280,8 @@ TARQ carries the four-transconductor bandpass of the paper on subthreshold
 CMOS bandpass filters that compares the three- and four-transconductor RLC
 prototypes (its design and chip sections). That filter was built in a 2 µm
 process on ±1.25 V with 3.2 pF capacitors and tails of 1.25 nA and 2.5 nA.
+The figures given as reasons below are schematic runs made when each change
+was made, and the design notes give each with its run.
 
 .. list-table::
    :header-rows: 1
