@@ -49,14 +49,20 @@ model-thd: model-params
 lock:
 	signoff lock
 
-# draw the filter core into build/layout
+# draw every block into build/layout, one Magic script a block
+# The bias script also writes its trim leg and switch cells.
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUTS := $(filter-out layout/draw.tcl,$(wildcard layout/tarq*.tcl))
 
 layout:
 	mkdir -p build/layout
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/tarq_core.tcl < /dev/null > build/layout/magic.log 2>&1 || (cat build/layout/magic.log; exit 1)
-	grep -q "wrote .*tarq_core.gds" build/layout/magic.log || (cat build/layout/magic.log; exit 1)
-	tail -n 2 build/layout/magic.log
+	@for script in $(LAYOUTS); do \
+		cell=$$(basename $$script .tcl); \
+		echo "== drawing $$cell"; \
+		magic -dnull -noconsole -rcfile $(MAGICRC) $$script < /dev/null > build/layout/$$cell.log 2>&1 || { cat build/layout/$$cell.log; exit 1; }; \
+		grep -q "wrote .*$$cell.gds" build/layout/$$cell.log || { cat build/layout/$$cell.log; exit 1; }; \
+		tail -n 2 build/layout/$$cell.log; \
+	done
 
 # draw doc/tarq_core.png from the layout
 picture: layout

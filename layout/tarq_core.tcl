@@ -1,72 +1,7 @@
 # TARQ filter core layout
 
 set root [file normalize [pwd]]
-set outdir [file join $root build layout]
-file mkdir $outdir
-cd $outdir
-units microns
-drc off
-
-# convert um to a box coordinate
-# Values are rounded to the 5 nm grid, because sums of offsets drift off it in floating point.
-proc um {value} {
-    return [format "%.3fum" [expr {round($value * 200.0) / 200.0}]]
-}
-
-# paint rectangles and wires
-proc rect {layer x1 y1 x2 y2} {
-    box values [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
-        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
-    paint $layer
-}
-
-proc hwire {layer y x1 x2 {width 0.3}} {
-    set half [expr {$width / 2.0}]
-    rect $layer [expr {min($x1, $x2) - $half}] [expr {$y - $half}] \
-        [expr {max($x1, $x2) + $half}] [expr {$y + $half}]
-}
-
-proc vwire {layer x y1 y2 {width 0.3}} {
-    set half [expr {$width / 2.0}]
-    rect $layer [expr {$x - $half}] [expr {min($y1, $y2) - $half}] \
-        [expr {$x + $half}] [expr {max($y1, $y2) + $half}]
-}
-
-# collect the cuts
-# Cuts are painted after all metal, because metal painted later over a cut would replace it.
-set ::cuts {}
-set ::levels {m1 via1 m2 via2 m3 via3 m4 via4 m5}
-
-proc stack {x y from to} {
-    set first [lsearch $::levels $from]
-    set last [lsearch $::levels $to]
-    for {set i $first} {$i <= $last} {incr i 2} {
-        rect [lindex $::levels $i] [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-        if {$i < $last} {
-            lappend ::cuts [list [lindex $::levels [expr {$i + 1}]] \
-                [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]]
-        }
-    }
-}
-
-proc cut {layer x1 y1 x2 y2} {
-    lappend ::cuts [list $layer $x1 $y1 $x2 $y2]
-}
-
-# make a device cell through the kit's own parameter check
-proc device {type args} {
-    set parameters [magic::gencell_defaults $type sg13g2 [dict create {*}$args]]
-    set parameters [sg13g2::${type}_check $parameters]
-    return [magic::gencell_makecell sg13g2::$type {*}$parameters]
-}
-
-# place a device cell by its origin
-proc place {cell name x y} {
-    load tarq_core
-    box values 0 0 0 0
-    getcell $cell child 0 0 parent [um $x] [um $y]
-    identify $name
-}
+source [file join $root layout draw.tcl]
 
 # make the device cells
 # A pair device with one gate contact is drawn 0.095 um off its gate centre, so it is placed 0.095 um back.
@@ -78,21 +13,7 @@ set cascode_output [device sg13_lv_nmos w 0.35 l 3 nf 1 guard 0 viasrc 0 viadrn 
 set tail [device sg13_lv_pmos w 0.5 l 10 nf 1 m 3 guard 0 viagate 0]
 set unit [device cap_cmim w 30 l 27.7]
 
-cellname create tarq_core
-load tarq_core
-
-# draw tap strips with a row of contacts
-proc ntap {x1 x2 y} {
-    rect nsd $x1 [expr {$y - 0.25}] $x2 [expr {$y + 0.25}]
-    rect m1 $x1 [expr {$y - 0.18}] $x2 [expr {$y + 0.18}]
-    cut nsc [expr {$x1 + 0.1}] [expr {$y - 0.08}] [expr {$x2 - 0.1}] [expr {$y + 0.08}]
-}
-
-proc ptap {x1 x2 y} {
-    rect psd $x1 [expr {$y - 0.25}] $x2 [expr {$y + 0.25}]
-    rect m1 $x1 [expr {$y - 0.18}] $x2 [expr {$y + 0.18}]
-    cut psc [expr {$x1 + 0.1}] [expr {$y - 0.08}] [expr {$x2 - 0.1}] [expr {$y + 0.08}]
-}
+begin tarq_core
 
 # Draw one transconductor centred on its pair row at (x0, y0) and return its terminals.
 # The pair row is M3 M1 M2 M2 M1 M4, so M1 and M2 are common-centroid and the diffusors mirror each other.
@@ -410,34 +331,14 @@ stack $x 11.0 m3 m4
 hwire m3 11.0 -105.0 $x
 hwire m3 10.0 -100.0 95.0 0.5
 
-# paint every cut
-foreach entry $::cuts {
-    rect {*}$entry
+# label the ports in the order of the schematic and write the layout
+finish {
+    {vdd m2 -100.5 -2.4}
+    {vss m3 -99.5 10.0}
+    {vbp m2 -34.8 -48.3}
+    {vin m3 -104.5 11.0}
+    {vsg m5 89.0 21.0}
+    {v1 m5 -100.5 13.0}
+    {v2 m5 50.5 17.0}
 }
-
-# label the ports in the order of the schematic
-set ports {
-    vdd m2 -100.5 -2.4
-    vss m3 -99.5 10.0
-    vbp m2 -34.8 -48.3
-    vin m3 -104.5 11.0
-    vsg m5 89.0 21.0
-    v1 m5 -100.5 13.0
-    v2 m5 50.5 17.0
-}
-set index 1
-foreach {name layer x y} $ports {
-    box values [um [expr {$x - 0.1}]] [um [expr {$y - 0.1}]] [um [expr {$x + 0.1}]] [um [expr {$y + 0.1}]]
-    label $name c $layer
-    port make $index
-    incr index
-}
-
-# write the layout
-select top cell
-puts "tarq_core: extent [box values] um"
-cellname delete (UNNAMED)
-writeall force
-gds write tarq_core.gds
-puts "tarq_core: wrote [file join $outdir tarq_core.gds]"
 quit -noprompt
