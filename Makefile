@@ -50,7 +50,8 @@ lock:
 	signoff lock
 
 # draw every block into build/layout, one Magic script a block
-# The bias script also writes its trim leg and switch cells.
+# The bias script also writes its trim leg and switch cells. The marks step adds
+# the resistor implants that Magic leaves out of the GDS.
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUTS := $(filter-out layout/draw.tcl,$(wildcard layout/tarq*.tcl))
 
@@ -61,6 +62,7 @@ layout:
 		echo "== drawing $$cell"; \
 		magic -dnull -noconsole -rcfile $(MAGICRC) $$script < /dev/null > build/layout/$$cell.log 2>&1 || { cat build/layout/$$cell.log; exit 1; }; \
 		grep -q "wrote .*$$cell.gds" build/layout/$$cell.log || { cat build/layout/$$cell.log; exit 1; }; \
+		klayout -zz -r layout/marks.py -rd gds=build/layout/$$cell.gds >> build/layout/$$cell.log 2>&1 || { cat build/layout/$$cell.log; exit 1; }; \
 		tail -n 2 build/layout/$$cell.log; \
 	done
 

@@ -56,6 +56,35 @@ proc device {type args} {
     return [magic::gencell_makecell sg13g2::$type {*}$parameters]
 }
 
+# mend the kit's bent-resistor drawing
+# The kit's sg13g2::res_snake_device pops its box before it paints the far end's
+# poly, which leaves that end 0.13 um short and open. The copy below paints first.
+proc mend_snake {} {
+    set body [info body sg13g2::res_snake_device]
+    set broken "    popbox\n\n    if \{\$well_res_overlap > 0\} \{"
+    set index [string last $broken $body]
+    if {$index < 0} {
+        error "draw.tcl: sg13g2::res_snake_device has changed, check its far end before drawing resistors"
+    }
+    set tail [string range $body [expr {$index + [string length "    popbox\n"]}] end]
+    set mended [string replace $tail [string last "    popbox\n" $tail] end "    popbox\n    popbox\n    return \$cext\n"]
+    set body "[string range $body 0 [expr {$index - 1}]]$mended"
+    proc ::sg13g2::res_snake_device [info args sg13g2::res_snake_device] $body
+}
+mend_snake
+
+# make a bent rhigh resistor as the schematic writes it (w, l and b in um and bends)
+# Each of the b + 1 fingers is drawn long enough that the length the extraction
+# reports, nx l + (nx - 1) 0.48 um + 0.4 um, equals the schematic's
+# (b + 1) l + b (2 w + 0.18 um). Both ends sit at the bottom when b is odd.
+proc rhigh {w l b} {
+    set fingers [expr {$b + 1}]
+    set total [expr {$fingers * $l + $b * (2.0 * $w + 0.18)}]
+    set finger [expr {($total - $b * 0.48 - 0.4) / $fingers}]
+    set finger [expr {round($finger * 200.0) / 200.0}]
+    return [device rhigh w $w l $finger nx $fingers snake 1 guard 1 bar 0]
+}
+
 # start the cell that the script draws
 proc begin {cell} {
     set ::cell $cell
@@ -104,7 +133,7 @@ proc finish {ports} {
         incr index
     }
     select top cell
-    puts "$::cell: extent [box values] um"
+    puts "$::cell: extent [box values] (internal units)"
     catch {cellname delete (UNNAMED)}
     save $::cell
     gds write $::cell.gds
