@@ -15,6 +15,10 @@ cw_vsg vsg 0 20f
 Vbreakvsg fbvsg vsg dc 0 ac 0
 Vbreakbuf fbbuf vout dc 0 ac 0
 
+* start the opened loops at signal ground
+* A mismatch sample at slow_cold failed gmin and source stepping with vsg alone set.
+.nodeset v(vout)={0.4*vdd} v(fbbuf)={0.4*vdd} v(fbvsg)={0.4*vdd}
+
 .control
 set wr_singlescale
 set wr_vecnames
