@@ -11,7 +11,7 @@ set mirror [device sg13_lv_nmos w 0.35 l 10 nf 1 guard 0 viasrc 0 viadrn 0]
 set cascode_diode [device sg13_lv_nmos w 0.35 l 1 nf 1 guard 0 viasrc 0 viadrn 0]
 set cascode_output [device sg13_lv_nmos w 0.35 l 3 nf 1 guard 0 viasrc 0 viadrn 0]
 set tail [device sg13_lv_pmos w 0.5 l 10 nf 1 m 3 guard 0 viagate 0]
-set unit [device cap_cmim w 30 l 27.7]
+set units [dict create a [device cap_cmim w 30 l 26.2] b [device cap_cmim w 30 l 27.7]]
 
 begin tarq_core
 
@@ -266,7 +266,7 @@ foreach line $pattern r {0 1 2 3} {
     foreach kind $line c {0 1 2 3} {
         set x [expr {($c - 1.5) * $cap_pitch_x}]
         set y [expr {$cap_y + (1.5 - $r) * $cap_pitch_y}]
-        place $unit c_$kind$r$c $x $y
+        place [dict get $units $kind] c_$kind$r$c $x $y
     }
 }
 rect m5 -68.1 [expr {$cap_y - 63.5}] 68.1 [expr {$cap_y + 63.5}]
