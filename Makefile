@@ -6,7 +6,7 @@ SHELL := /bin/bash
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := ac ground trim noise thd stress idle leak func stab dr model gm
 
-.PHONY: setup tt test signoff crossings model-params model-stress model-thd layout picture lock clean
+.PHONY: setup tt test signoff crossings mismatch model-params model-stress model-thd layout picture lock clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -45,6 +45,11 @@ model-stress: model-params
 model-thd: model-params
 	mkdir -p build/model
 	$(PYTHON) model/records.py thd $(MODEL_PARAMS) | tee build/model/thd.log
+
+# spread f0, Q and peak gain over 200 mismatch samples at tt and slow_cold, outside CI
+mismatch: setup layout
+	signoff sim signoff/tarq.toml ac ground --corner tt,slow_cold --samples 200 --out build/mismatch | tail -n 8
+	$(PYTHON) bench/results.py --mismatch build/mismatch/spec/ac build/mismatch/spec/ground | tee build/mismatch/table.md
 
 lock:
 	signoff lock

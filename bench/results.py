@@ -95,14 +95,14 @@ def typical_value(values):
     return f"{min(samples):.5g} to {max(samples):.5g} ({len(samples)} samples)"
 
 
-def spread(bench_folder, names):
-    """Least, greatest and standard deviation of figures over each corner's mismatch samples.
+def samples(bench_folder, names):
+    """Figures of each corner's mismatch samples.
 
     Reads the "name = value" lines that the deck (run.log) and the post script
     (post.log) printed in every CORNER_sample_N run folder. A name printed twice
-    is refused. Returns {corner: {name: (least, greatest, sigma)}}.
+    is refused. Returns {corner: [{name: value}, ...]}.
     """
-    samples = {}
+    found = {}
     for folder in sorted(bench_folder.glob("*_sample_*")):
         corner = folder.name.rsplit("_sample_", 1)[0]
         try:
@@ -121,17 +121,40 @@ def spread(bench_folder, names):
                     raise ResultsError(f"{folder}: unparsed figure {line!r}") from error
         if set(figures) != set(names):
             raise ResultsError(f"{folder}: figures missing from {sorted(names)}")
-        samples.setdefault(corner, []).append(figures)
-    if not samples:
+        found.setdefault(corner, []).append(figures)
+    if not found:
         raise ResultsError(f"{bench_folder}: no mismatch samples")
+    return found
+
+
+def spread(bench_folder, names):
+    """Least, greatest and standard deviation of figures over each corner's mismatch samples.
+
+    Returns {corner: {name: (least, greatest, sigma)}}.
+    """
     table = {}
-    for corner, runs in samples.items():
+    for corner, runs in samples(bench_folder, names).items():
         table[corner] = {}
         for name in names:
             values = [run[name] for run in runs]
             sigma = statistics.stdev(values) if len(values) > 1 else 0.0
             table[corner][name] = (min(values), max(values), sigma)
     return table
+
+
+def mismatch_lines(bench_folder, names=("f0_hz", "q", "peak_gain_db")):
+    """Mean, sigma, least, greatest and the mean plus and minus four sigma of each figure, by corner."""
+    lines = ["| Corner | Figure | Samples | Mean | Sigma | Min | Max | Mean - 4 sigma | Mean + 4 sigma |",
+             "|---|---|---|---|---|---|---|---|---|"]
+    for corner, runs in samples(bench_folder, list(names)).items():
+        if len(runs) < 2:
+            raise ResultsError(f"{bench_folder}: {corner} has only one sample")
+        for name in names:
+            values = [run[name] for run in runs]
+            mean, sigma = statistics.mean(values), statistics.stdev(values)
+            cells = [mean, sigma, min(values), max(values), mean - 4 * sigma, mean + 4 * sigma]
+            lines.append(f"| {corner} | {name} | {len(values)} | " + " | ".join(f"{c:.4g}" for c in cells) + " |")
+    return lines
 
 
 def run_rows(config, run):
@@ -219,6 +242,14 @@ def spread_rst(run, bench="ac", names=("f0_hz", "q", "peak_gain_db", "offset_mv"
 
 if __name__ == "__main__":
     arguments = sys.argv[1:]
+    if arguments[:1] == ["--mismatch"]:
+        try:
+            for folder in arguments[1:] or sys.exit("usage: results.py --mismatch BENCH_FOLDER ..."):
+                print(f"\n{folder}\n")
+                print("\n".join(mismatch_lines(ROOT / folder)))
+        except ResultsError as error:
+            sys.exit(f"results: {error}")
+        sys.exit(0)
     datasheet = arguments[:1] == ["--datasheet"]
     if datasheet:
         arguments = arguments[1:]

@@ -136,6 +136,26 @@ def test_spread_refuses_missing_or_garbled_figures(tmp_path, text):
         results.spread(tmp_path, ["f0_hz", "q"])
 
 
+def test_mismatch_statistics_of_known_samples(tmp_path):
+    sample_runs(tmp_path, "tt", ["q = 2.2\n", "q = 1.8\n", "q = 2.0\n"])
+    sample_runs(tmp_path, "slow_cold", ["q = 1.5\n", "q = 2.5\n"])
+    lines = results.mismatch_lines(tmp_path, ["q"])
+    rows = {line.split(" | ")[0].strip("| "): line.split(" | ")[3:] for line in lines[2:]}
+    assert [float(cell.strip(" |")) for cell in rows["tt"]] == pytest.approx([2.0, 0.2, 1.8, 2.2, 1.2, 2.8])
+    assert [float(cell.strip(" |")) for cell in rows["slow_cold"]] == \
+        pytest.approx([2.0, 0.70711, 1.5, 2.5, -0.82843, 4.82843], rel=1e-4)
+
+
+def test_mismatch_statistics_refuse_a_single_or_garbled_sample(tmp_path):
+    sample_runs(tmp_path / "one", "tt", ["q = 2\n"])
+    with pytest.raises(results.ResultsError):
+        results.mismatch_lines(tmp_path / "one", ["q"])
+    sample_runs(tmp_path / "garbled", "tt", ["q = 2\n", "q = two\n"])
+    with pytest.raises(results.ResultsError):
+        results.mismatch_lines(tmp_path / "garbled", ["q"])
+    with pytest.raises(results.ResultsError):
+        results.mismatch_lines(tmp_path / "absent", ["q"])
+
 
 def characteristics_run(tmp_path, values):
     config = tmp_path / "try.toml"
