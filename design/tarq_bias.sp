@@ -1,5 +1,8 @@
 * TARQ bias reference
 
+.include tarq_trim_leg.sp
+.include tarq_trim_switch.sp
+
 .subckt tarq_bias vdd vss vbp trim3 trim2 trim1 trim0
 
 * vss carries no device because the trim switches need no inverter.
