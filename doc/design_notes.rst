@@ -337,3 +337,20 @@ picks code 9, and the worst Q of the 20 samples at slow_cold rose from 2.179 to
 2.193 (limit 2.3). Moving the bulk was worth about 0.76 uV. The resistors and
 the larger pair alone left the figure between 119.85 uV and 120.19 uV in the
 runs made, too close to the row to keep.
+
+Drawing the bias
+----------------
+
+Three faults stood between layout/tarq_bias.tcl and a clean
+``signoff run signoff/tarq_bias.toml``:
+
+- The generator gives a 0.5 um leg drain and source pads of 0.088 um2 of
+  Metal2, under the 0.144 um2 of M2.d, and the leg cell failed DRC on its own.
+  The leg cell now extends both pads downwards, away from the gate.
+- The first drain drops ran from each channel up to the top of the array
+  instead of to their own leg, which shorted vdd and vbp in LVS. Each drop
+  now ends on its own drain pad.
+- With the switches at arbitrary heights, one source pad landed on the vbp
+  spine 0.1 um from the via pad of a vbp track (M4.b). Each switch now sits
+  level with the gap above a channel, and its source drops into the gap
+  below, where the spines carry no pads.
