@@ -337,3 +337,14 @@ picks code 9, and the worst Q of the 20 samples at slow_cold rose from 2.179 to
 2.193 (limit 2.3). Moving the bulk was worth about 0.76 uV. The resistors and
 the larger pair alone left the figure between 119.85 uV and 120.19 uV in the
 runs made, too close to the row to keep.
+
+Guard rings of the follower's resistors
+---------------------------------------
+
+The first drawing of tarq_buf stacked the two degeneration resistors so that
+their guard rings' pSD edges touched, and the kit's deck reported Act.b
+(0.21 um) along the joint (``signoff run signoff/tarq_buf.toml --only drc,lvs``).
+The generator's pSD reaches 0.03 um past the ring's Activ, so the two Activ
+strips stood only 0.06 um apart. R1 now sits 12.4 um above R2 instead of
+12.76 um, so the two rings share one middle strip, and the block passes drc and
+lvs.
