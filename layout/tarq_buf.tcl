@@ -16,7 +16,7 @@ begin tarq_buf
 # draw the degeneration resistors
 # Both are turned the same way with their ends on the right, and each sits in its own guard
 # ring, so both see the same surroundings and need no dummy. The rings share their middle
-# strip, because two strips side by side leave an Activ notch.
+# strip, because two rings that only touch leave their Activ 0.06 um apart.
 puts "tarq_buf: drawing the resistors"
 set ends 125.47
 foreach name {r2 r1} y {0.0 12.4} {
@@ -24,10 +24,13 @@ foreach name {r2 r1} y {0.0 12.4} {
     box values 0 0 0 0
     getcell $resistor 270 child 0 0 parent [um 0] [um $y]
     identify $name
+    hwire m1 $y 126.0 128.0
+
+    # widen the end pads
+    # The generator's Metal2 pads are under the minimum Metal2 area.
     foreach offset {-5.39 5.39} {
         rect m2 [expr {$ends - 0.225}] [expr {$y + $offset - 0.25}] [expr {$ends + 0.145}] [expr {$y + $offset + 0.25}]
     }
-    hwire m1 $y 126.0 128.0
 }
 
 # tie the lower ends and the rings to vss
@@ -42,8 +45,8 @@ foreach y {-5.39 7.01} {
 # turned the same way. Source and drain pads of neighbours are joined in Metal1.
 puts "tarq_buf: drawing the mirror"
 set row 30.0
-set sides {a 44.0 {m3 m5 m7 m10} b 84.0 {m4 m6 m8 m11}}
-foreach {side x0 names} $sides {
+set sides {44.0 {m3 m5 m7 m10} 84.0 {m4 m6 m8 m11}}
+foreach {x0 names} $sides {
     lassign $names top first second third
     place $cascode $top $x0 $row
     foreach name [list $first $second $third] offset {7.4 19.0 30.6} {
@@ -90,8 +93,13 @@ set pair_y 43.0
 set units {m1a 70.0 m2a 80.0 m2b 90.0 m1b 100.0}
 foreach {name x} $units {
     place $pair $name $x $pair_y
+
+    # join the gate fingers and drop the source to the tail bus
     rect m1 [expr {$x - 4.12}] [expr {$pair_y + 2.545}] [expr {$x + 4.12}] [expr {$pair_y + 2.905}]
     vwire m1 $x [expr {$pair_y - 2.3}] [expr {$pair_y - 3.4}]
+
+    # take the gates up and the drains down
+    # M1 units use Metal2 for inp and mirror, M2 units Metal3 for fb and out.
     set gate [expr {$pair_y + 2.8}]
     set drain [expr {$pair_y - 2.2}]
     if {[string match m1* $name]} {
@@ -145,6 +153,7 @@ foreach y $rows k {0 1 2 3} {
     }
 
     # tie the well and collect the drains
+    # The third tap strip runs on over the pair, so that the pair's part of the well is tapped too.
     set tap_end [expr {$k == 2 ? 110.0 : $tail_x + 83.5}]
     ntap [expr {$tail_x - 83.5}] $tap_end [expr {$y - 1.3}]
     hwire m1 [expr {$y - 1.3}] -112.0 [expr {$tail_x - 83.5}]
