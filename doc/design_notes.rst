@@ -354,3 +354,14 @@ Three faults stood between layout/tarq_bias.tcl and a clean
   spine 0.1 um from the via pad of a vbp track (M4.b). Each switch now sits
   level with the gap above a channel, and its source drops into the gap
   below, where the spines carry no pads.
+
+Guard rings of the follower's resistors
+---------------------------------------
+
+The first drawing of tarq_buf stacked the two degeneration resistors so that
+their guard rings' pSD edges touched, and the kit's deck reported Act.b
+(0.21 um) along the joint (``signoff run signoff/tarq_buf.toml --only drc,lvs``).
+The generator's pSD reaches 0.03 um past the ring's Activ, so the two Activ
+strips stood only 0.06 um apart. R1 now sits 12.4 um above R2 instead of
+12.76 um, so the two rings share one middle strip, and the block passes drc and
+lvs.
