@@ -6,7 +6,7 @@ SHELL := /bin/bash
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := ac ground trim noise thd stress idle leak func stab dr model gm
 
-.PHONY: setup tt test signoff crossings model-params model-stress model-thd layout picture lock clean
+.PHONY: setup tt test signoff crossings mismatch model-params model-stress model-thd layout picture lock clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -46,11 +46,17 @@ model-thd: model-params
 	mkdir -p build/model
 	$(PYTHON) model/records.py thd $(MODEL_PARAMS) | tee build/model/thd.log
 
+# spread f0, Q and peak gain over 200 mismatch samples at tt and slow_cold, outside CI
+mismatch: setup layout
+	signoff sim signoff/tarq.toml ac ground --corner tt,slow_cold --samples 200 --out build/mismatch | tail -n 8
+	$(PYTHON) bench/results.py --mismatch build/mismatch/spec/ac build/mismatch/spec/ground | tee build/mismatch/table.md
+
 lock:
 	signoff lock
 
 # draw every block into build/layout, one Magic script a block
-# The bias script also writes its trim leg and switch cells.
+# The bias script also writes its trim leg and switch cells. The marks step adds
+# the resistor implants that Magic leaves out of the GDS.
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUTS := $(filter-out layout/draw.tcl,$(wildcard layout/tarq*.tcl))
 
@@ -61,6 +67,7 @@ layout:
 		echo "== drawing $$cell"; \
 		magic -dnull -noconsole -rcfile $(MAGICRC) $$script < /dev/null > build/layout/$$cell.log 2>&1 || { cat build/layout/$$cell.log; exit 1; }; \
 		grep -q "wrote .*$$cell.gds" build/layout/$$cell.log || { cat build/layout/$$cell.log; exit 1; }; \
+		klayout -zz -r layout/marks.py -rd gds=build/layout/$$cell.gds >> build/layout/$$cell.log 2>&1 || { cat build/layout/$$cell.log; exit 1; }; \
 		tail -n 2 build/layout/$$cell.log; \
 	done
 
