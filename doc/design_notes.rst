@@ -354,3 +354,78 @@ Three faults stood between layout/tarq_bias.tcl and a clean
   spine 0.1 um from the via pad of a vbp track (M4.b). Each switch now sits
   level with the gap above a channel, and its source drops into the gap
   below, where the spines carry no pads.
+
+Signal-ground follower unstable at code 15
+------------------------------------------
+
+Once vsg_stability was judged at codes 0, 8 and 15, the stab bench read
+58.9 degrees at slow_cold and code 15 (``signoff sim signoff/tarq.toml stab
+--corner slow_cold --at code=0,8,15``, extracted core, schematic periphery).
+Both follower stages mirror vbp, so a higher code raises gm1 and gm2 together,
+while the nulling resistor and the x-node capacitance stay where they are. At
+slow_cold, where rhigh is highest, gm1 (Rz - 1/gm2) came to about 1.6, and the
+loop gain stayed near +4 dB from 10 kHz to 40 kHz before the pole of Rz with
+the sink's gate capacitance at x took the phase down. Lengthening or
+shortening Rz only moved the problem between slow_cold at code 15 and fast_hot
+at code 0, where rhigh is lowest (b = 5 gave 99.5 and 67.3 degrees there).
+
+The follower is still biased from vbp, and the compensation was retuned
+instead. The first-stage tail went from 51 to 32 unit legs (8 nA at code 8) and
+the two Miller units from 1 pF to 0.62 pF each. This keeps the integrator's
+unity-gain frequency, and with it the ripple on vsg, but brings the shelf
+below 0 dB at every corner. Each mirror leg is now one 0.44 um by 10 um device
+under its 6.4 um cascode, and the sink is four fingers of each, so the
+capacitance at x fell and its pole moved up. The nulling resistor is unchanged.
+Biasing the follower from an untrimmed current was not pursued, because the
+block's only bias input is vbp.
+
+The runs below are from ``signoff sim`` on the schematic of the follower with the
+extracted core, the first three rows with the drawn bias and the crossings
+before it was merged.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code 0 (deg)
+     - Code 8 (deg)
+     - Code 15 (deg)
+   * - tt
+     - 92.4
+     - 98.4
+     - 105.1
+   * - slow_cold
+     - 105.7
+     - 112.3
+     - 106.7
+   * - fast_hot
+     - 81.3
+     - 84.3
+     - 88.4
+   * - fast_hot_low
+     - 80.9
+     - 83.9
+     - 87.9
+   * - slow_cold_fast_passives
+     - 83.3
+     - 88.1
+     - 93.8
+   * - fast_hot_slow_passives
+     - 97.5
+     - 103.6
+     - 110.9
+   * - slow_hot_high
+     - 98.4
+     - 105.1
+     - 111.8
+
+At tt the ripple on vsg fell from 18.27 mV/V to 15.79 mV/V (ground bench) and
+the channel's supply current from 74.69 nA to 70.10 nA, of which the signal
+ground draws 36.9 nA (idle bench). Note that at fast_hot the ripple rose from
+16.6 mV/V to 33.1 mV/V. At that corner x rests near 70 mV, and the cascodes of
+the single-device mirror legs work with only a few millivolts across them. A
+version with two stacked 0.44 um devices in each leg held 20.7 mV/V there, but
+its tt ripple (18.1 mV/V) and margin (75 degrees at fast_hot and code 0) were
+worse. These comparisons, and the fast_hot ripple of the old follower, come
+from the ground and stab decks that ``signoff sim`` wrote before the merge,
+rerun by hand in ngspice with only the follower's subcircuit exchanged.
