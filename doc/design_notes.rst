@@ -367,7 +367,8 @@ slow_cold, where rhigh is highest, gm1 (Rz - 1/gm2) came to about 1.6, and the
 loop gain stayed near +4 dB from 10 kHz to 40 kHz before the pole of Rz with
 the sink's gate capacitance at x took the phase down. Lengthening or
 shortening Rz only moved the problem between slow_cold at code 15 and fast_hot
-at code 0, where rhigh is lowest (b = 5 gave 99.5 and 67.3 degrees there).
+at code 0, where rhigh is lowest (b = 5 gave 99.5 and 67.3 degrees there in
+the hand reruns described at the end of this note).
 
 The follower is still biased from vbp, and the compensation was retuned
 instead. The first-stage tail went from 51 to 32 unit legs (8 nA at code 8) and
@@ -379,9 +380,10 @@ capacitance at x fell and its pole moved up. The nulling resistor is unchanged.
 Biasing the follower from an untrimmed current was not pursued, because the
 block's only bias input is vbp.
 
-The runs below are from ``signoff sim`` on the schematic of the follower with the
-extracted core, the first three rows with the drawn bias and the crossings
-before it was merged.
+The phase margins below are from ``signoff sim`` (the crossings through
+bench/crossings.toml) on the schematic of the follower with the extracted core
+and bias. The worst of the 30 mismatch samples at slow_cold read 99.6 degrees
+(code 15).
 
 .. list-table::
    :header-rows: 1
@@ -407,25 +409,25 @@ before it was merged.
      - 83.9
      - 87.9
    * - slow_cold_fast_passives
-     - 83.3
-     - 88.1
-     - 93.8
+     - 83.4
+     - 88.2
+     - 93.9
    * - fast_hot_slow_passives
-     - 97.5
-     - 103.6
+     - 97.6
+     - 103.7
      - 110.9
    * - slow_hot_high
      - 98.4
      - 105.1
-     - 111.8
+     - 111.9
 
 At tt the ripple on vsg fell from 18.27 mV/V to 15.79 mV/V (ground bench) and
 the channel's supply current from 74.69 nA to 70.10 nA, of which the signal
 ground draws 36.9 nA (idle bench). Note that at fast_hot the ripple rose from
-16.6 mV/V to 33.1 mV/V. At that corner x rests near 70 mV, and the cascodes of
+16.6 mV/V to 31.4 mV/V. At that corner x rests near 70 mV, and the cascodes of
 the single-device mirror legs work with only a few millivolts across them. A
 version with two stacked 0.44 um devices in each leg held 20.7 mV/V there, but
 its tt ripple (18.1 mV/V) and margin (75 degrees at fast_hot and code 0) were
-worse. These comparisons, and the fast_hot ripple of the old follower, come
-from the ground and stab decks that ``signoff sim`` wrote before the merge,
+worse. These comparisons, the fast_hot ripple of the old follower and the
+figures for b = 5 come from the ground and stab decks that ``signoff sim`` wrote before the merge,
 rerun by hand in ngspice with only the follower's subcircuit exchanged.
