@@ -421,13 +421,14 @@ and bias. The worst of the 30 mismatch samples at slow_cold read 99.6 degrees
      - 105.1
      - 111.9
 
-At tt the ripple on vsg fell from 18.27 mV/V to 15.79 mV/V (ground bench) and
-the channel's supply current from 74.69 nA to 70.10 nA, of which the signal
+At tt the ripple on vsg fell from 18.27 mV/V to 16.17 mV/V before the merge of
+the drawn bias (ground bench), and reads 15.79 mV/V after it. The
+channel's supply current from 74.69 nA to 70.10 nA, of which the signal
 ground draws 36.9 nA (idle bench). Note that at fast_hot the ripple rose from
-16.6 mV/V to 31.4 mV/V. At that corner x rests near 70 mV, and the cascodes of
+16.6 mV/V to 33.1 mV/V before the merge (31.4 mV/V after it). At that corner x rests near 70 mV, and the cascodes of
 the single-device mirror legs work with only a few millivolts across them. A
 version with two stacked 0.44 um devices in each leg held 20.7 mV/V there, but
 its tt ripple (18.1 mV/V) and margin (75 degrees at fast_hot and code 0) were
 worse. These comparisons, the fast_hot ripple of the old follower and the
-figures for b = 5 come from the ground and stab decks that ``signoff sim`` wrote before the merge,
-rerun by hand in ngspice with only the follower's subcircuit exchanged.
+figures for b = 5 come from the ground and stab decks that ``signoff sim`` wrote before
+the merge, rerun by hand in ngspice with only the follower's subcircuit exchanged.
