@@ -423,7 +423,7 @@ and bias. The worst of the 30 mismatch samples at slow_cold read 99.6 degrees
 
 At tt the ripple on vsg fell from 18.27 mV/V to 16.17 mV/V before the merge of
 the drawn bias (ground bench), and reads 15.79 mV/V after it. The
-channel's supply current from 74.69 nA to 70.10 nA, of which the signal
+channel's supply current fell from 74.69 nA to 70.10 nA, of which the signal
 ground draws 36.9 nA (idle bench). Note that at fast_hot the ripple rose from
 16.6 mV/V to 33.1 mV/V before the merge (31.4 mV/V after it). At that corner x rests near 70 mV, and the cascodes of
 the single-device mirror legs work with only a few millivolts across them. A
