@@ -21,25 +21,26 @@ XG2 vdd vss v1 vsg v2 s2p s2n tarq_gm
 XTAILS vdd vbp s1p s1n s2p s2n s3p s3n s4p s4n tarq_tails
 
 * hold v1 on C1
-* C1's units are 5 % shorter than C2's. With equal units the extracted core gave a
-* nominal Q of 2.04 at tt, because the output follower's gate and the wiring load v1.
-XC1a v1 vsg cap_cmim w=30u l=26.2u $ 9.4 pF of units, about 10 pF as loaded
-XC1b v1 vsg cap_cmim w=30u l=26.2u
-XC1c v1 vsg cap_cmim w=30u l=26.2u
-XC1d v1 vsg cap_cmim w=30u l=26.2u
-XC1e v1 vsg cap_cmim w=30u l=26.2u
-XC1f v1 vsg cap_cmim w=30u l=26.2u
-XC1g v1 vsg cap_cmim w=30u l=26.2u
-XC1h v1 vsg cap_cmim w=30u l=26.2u
+XC1a v1 vsg cap_cmim w=30u l=27.7u $ eight units of 30u x 27.7u make 10.0 pF
+XC1b v1 vsg cap_cmim w=30u l=27.7u
+XC1c v1 vsg cap_cmim w=30u l=27.7u
+XC1d v1 vsg cap_cmim w=30u l=27.7u
+XC1e v1 vsg cap_cmim w=30u l=27.7u
+XC1f v1 vsg cap_cmim w=30u l=27.7u
+XC1g v1 vsg cap_cmim w=30u l=27.7u
+XC1h v1 vsg cap_cmim w=30u l=27.7u
 
 * hold v2 on C2
-XC2a v2 vsg cap_cmim w=30u l=27.7u $ eight units of 30u x 27.7u make 10.0 pF
-XC2b v2 vsg cap_cmim w=30u l=27.7u
-XC2c v2 vsg cap_cmim w=30u l=27.7u
-XC2d v2 vsg cap_cmim w=30u l=27.7u
-XC2e v2 vsg cap_cmim w=30u l=27.7u
-XC2f v2 vsg cap_cmim w=30u l=27.7u
-XC2g v2 vsg cap_cmim w=30u l=27.7u
-XC2h v2 vsg cap_cmim w=30u l=27.7u
+* C2's units are 5 % taller than C1's. With equal units the extracted core gave a
+* nominal Q of 2.04 at tt, because the output follower's gate and the wiring load v1.
+* Growing C2 rather than shrinking C1 keeps the output noise under 120 uV at tt.
+XC2a v2 vsg cap_cmim w=30u l=29.2u $ eight units make 10.5 pF
+XC2b v2 vsg cap_cmim w=30u l=29.2u
+XC2c v2 vsg cap_cmim w=30u l=29.2u
+XC2d v2 vsg cap_cmim w=30u l=29.2u
+XC2e v2 vsg cap_cmim w=30u l=29.2u
+XC2f v2 vsg cap_cmim w=30u l=29.2u
+XC2g v2 vsg cap_cmim w=30u l=29.2u
+XC2h v2 vsg cap_cmim w=30u l=29.2u
 
 .ends tarq_core

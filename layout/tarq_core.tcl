@@ -11,7 +11,7 @@ set mirror [device sg13_lv_nmos w 0.35 l 10 nf 1 guard 0 viasrc 0 viadrn 0]
 set cascode_diode [device sg13_lv_nmos w 0.35 l 1 nf 1 guard 0 viasrc 0 viadrn 0]
 set cascode_output [device sg13_lv_nmos w 0.35 l 3 nf 1 guard 0 viasrc 0 viadrn 0]
 set tail [device sg13_lv_pmos w 0.5 l 10 nf 1 m 3 guard 0 viagate 0]
-set units [dict create a [device cap_cmim w 30 l 26.2] b [device cap_cmim w 30 l 27.7]]
+set units [dict create a [device cap_cmim w 30 l 27.7] b [device cap_cmim w 30 l 29.2]]
 
 begin tarq_core
 
