@@ -63,10 +63,8 @@ def source_label(bench_folder):
             raise ResultsError(f"{cells}: no subcircuit")
         if not schematic:
             labels.add("extracted")
-        elif extracted == ["tarq_core"]:
-            labels.add("extracted core, schematic periphery")
         elif extracted:
-            labels.add(f"extracted {' '.join(sorted(extracted))}, schematic rest")
+            labels.add(f"extracted but {', '.join(sorted(schematic))}")
         else:
             labels.add("schematic")
     if len(labels) != 1:

@@ -34,9 +34,13 @@ def bench_runs(folder, *texts):
     return folder
 
 
-def test_label_of_an_extracted_core(tmp_path):
-    assert results.source_label(bench_runs(tmp_path / "ac", EXTRACTED, EXTRACTED)) == \
-        "extracted core, schematic periphery"
+def test_label_of_a_partly_extracted_run(tmp_path):
+    assert results.source_label(bench_runs(tmp_path / "ac", EXTRACTED, EXTRACTED)) == "extracted but tarq_vsg"
+
+
+def test_label_of_a_wholly_extracted_run(tmp_path):
+    drawn = EXTRACTED.replace("* tarq_vsg\n", "* tarq_vsg, extracted by Magic\n")
+    assert results.source_label(bench_runs(tmp_path / "ac", drawn)) == "extracted"
 
 
 def test_label_of_a_schematic_run(tmp_path):
@@ -79,7 +83,7 @@ def test_results_line(tmp_path):
                                              "q,slow_cold,1.9,,schematic\n")
     bench_runs(run / "spec" / "ac", EXTRACTED)
     lines = results.results(config, run)
-    assert lines[-1] == "| q | at least 1.7 | 2.05 | 1.9 | slow_cold | met | extracted core, schematic periphery |"
+    assert lines[-1] == "| q | at least 1.7 | 2.05 | 1.9 | slow_cold | met | extracted but tarq_vsg |"
 
 
 def test_unknown_row_fails(tmp_path):
@@ -180,9 +184,9 @@ def test_characteristics_of_known_values(tmp_path):
     lines = results.characteristics(config, run)
     rows = "\n".join(lines).split("   * - ")[2:]
     assert [cell.strip() for cell in rows[0].split("\n     -")] == \
-        ["q", "1.9", "2", "2.2", "", "at least 1.7", "extracted core, schematic periphery"]
+        ["q", "1.9", "2", "2.2", "", "at least 1.7", "extracted but tarq_vsg"]
     assert [cell.strip() for cell in rows[1].split("\n     -")] == \
-        ["agree", "-0.9", "-0.2", "-0.2", "%", "at most 3", "model against extracted core, schematic periphery"]
+        ["agree", "-0.9", "-0.2", "-0.2", "%", "at most 3", "model against extracted but tarq_vsg"]
 
 
 @pytest.mark.parametrize("values", ["q,tt,2.0,,schematic\n", "q,tt,2.x,,schematic\nagree,tt,1,%,schematic\n"])
