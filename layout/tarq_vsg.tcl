@@ -59,6 +59,8 @@ identify rz
 set x_pad [expr {$nulling_x + 18.13}]
 set zero_pad [expr {$nulling_x + 24.99}]
 set rz_end 125.45
+
+# join its ring to the row's
 rect m1 144.22 -1.0 [expr {$nulling_x + 17.4}] 1.0
 
 # place the mirror and the sink
@@ -184,9 +186,9 @@ puts "tarq_vsg: drawing the tails"
 set tail_x 72.0
 set tail_column 20.1
 set vsg_column 103.14
-set rows {158.0 vsg 161.0 tail 164.0 vsg 167.0 vsg 170.0 tail 173.0 vsg}
-foreach {y net} $rows {
-    place $tail ${net}_[expr {int($y)}] $tail_x $y
+set rows {158.0 m12a 161.0 m9a 164.0 m12b 167.0 m12c 170.0 m9b 173.0 m12d}
+foreach {y name} $rows {
+    place $tail $name $tail_x $y
     rect m1 [expr {$tail_x - 85.7}] [expr {$y + 0.295}] [expr {$tail_x + 82.85}] [expr {$y + 0.655}]
     stack [expr {$tail_x - 85.5}] [expr {$y + 0.475}] m1 m2
 
@@ -204,7 +206,7 @@ foreach {y net} $rows {
     ntap [expr {$tail_x - 83.5}] [expr {$tail_x + 83.5}] [expr {$y - 1.3}]
     hwire m1 [expr {$y - 1.3}] -15.0 [expr {$tail_x - 83.5}]
     hwire m2 [expr {$y - 2.3}] [expr {$tail_x - 83.04}] [expr {$tail_x + 83.04}]
-    set column [expr {$net eq "tail" ? $tail_column : $vsg_column}]
+    set column [expr {[string match m9* $name] ? $tail_column : $vsg_column}]
     stack $column [expr {$y - 2.3}] m2 m4
 }
 rect nwell -12.5 156.0 156.5 174.2
