@@ -443,3 +443,23 @@ its tt ripple (18.1 mV/V) and margin (75 degrees at fast_hot and code 0) were
 worse. These comparisons, the fast_hot ripple of the old follower and the
 figures for b = 5 come from the ground and stab decks that ``signoff sim`` wrote before
 the merge, rerun by hand in ngspice with only the follower's subcircuit exchanged.
+
+Drawing the signal ground
+-------------------------
+
+The first drawing of tarq_vsg failed the kit's deck with 12 M1.b errors
+(``signoff run signoff/tarq_vsg.toml --only drc,lvs``). The source of each long
+mirror device dropped to the tap strip from the device's centre line, so the
+drop ended 0.13 um from the end of the device's own gate contact strip, where
+0.18 um is needed. Each drop now starts below the source pad, and the block
+passes drc, lvs, pex and vsg_level.
+
+With the drawn follower in the channel, the worst vsg margin fell from 81.03
+degrees to 79.05 degrees (fast_hot, code 0), and every margin of the stab bench
+fell by 2.0 to 4.4 degrees. The tt ripple rose from 15.77 mV/V to 16.26 mV/V,
+and the supply current moved from 70.08 nA to 70.06 nA. These figures are from
+``signoff sim`` with every block extracted (revision ba2ab66) and with the
+schematic follower (revision b143cad). In hand reruns of the fast_hot deck at
+code 0 in ngspice, removing the extracted wiring capacitors gave the schematic
+margin back. The wiring on vsg (about 78 fF to vdd, vbp and vss) was worth 1.2
+degrees, and the wiring on x (about 35 fF) 0.6 degrees.
