@@ -68,10 +68,10 @@ rect m1 144.22 -1.0 [expr {$nulling_x + 17.4}] 1.0
 # mirror sides come first, and the four sink legs follow them in the same row.
 puts "tarq_vsg: drawing the mirror and the sink"
 set row 136.0
-set legs {m3 0.0 m4 14.0 m13a 28.0 m13b 42.0 m13c 56.0 m13d 70.0}
-foreach {name x0} $legs {
-    place $cascode $name $x0 $row
-    place $leg ${name}_foot [expr {$x0 + 7.4}] $row
+set legs {m3 m5 0.0 m4 m6 14.0 m13a m14a 28.0 m13b m14b 42.0 m13c m14c 56.0 m13d m14d 70.0}
+foreach {upper lower x0} $legs {
+    place $cascode $upper $x0 $row
+    place $leg $lower [expr {$x0 + 7.4}] $row
     rect m1 [expr {$x0 + 0.56}] [expr {$row - 0.2}] [expr {$x0 + 2.34}] [expr {$row + 0.01}]
 
     # join the gates
@@ -88,8 +88,8 @@ foreach {name x0} $legs {
 rect m1 -0.82 [expr {$row + 2.9}] -0.3 [expr {$row + 3.405}]
 hwire m2 [expr {$row + 1.8}] 1.3 15.3
 
-# join the sink midpoints
-foreach {name x0} [lrange $legs 4 end] {
+# join the sink midpoints and take the drains to Metal3
+foreach {upper lower x0} [lrange $legs 6 end] {
     rect m1 [expr {$x0 + 0.56}] [expr {$row - 0.6}] [expr {$x0 + 2.34}] [expr {$row + 0.01}]
     stack [expr {$x0 + 1.45}] [expr {$row - 0.4}] m1 m2
     stack [expr {$x0 - 0.69}] [expr {$row - 2.5}] m1 m3
@@ -130,6 +130,8 @@ foreach {name x} $units {
         vwire m3 $drain_x $drain_y [expr {$pair_y - 5.2}]
     }
 }
+
+# tap the pair's well on the tail bus
 ntap 1.0 31.0 [expr {$pair_y - 3.6}]
 rect nwell 0.6 [expr {$pair_y - 4.3}] 31.4 [expr {$pair_y + 2.8}]
 
@@ -209,6 +211,8 @@ foreach {y name} $rows {
     set column [expr {[string match m9* $name] ? $tail_column : $vsg_column}]
     stack $column [expr {$y - 2.3}] m2 m4
 }
+
+# draw one well and the vbp and vdd spines
 rect nwell -12.5 156.0 156.5 174.2
 vwire m2 [expr {$tail_x - 85.5}] 158.475 173.475
 vwire m1 -15.0 127.5 173.0
