@@ -10,7 +10,8 @@ S1 and S2, and the change of the trim switch made during design was reviewed
 the same way (T1). The first cut on transistors was then reviewed with runs at
 the corners and crossings, mismatch samples and power-up sequences (V1 to V8),
 and the stiff signal ground that V1 called for was reviewed before it was
-built (G1 to G5).
+built (G1 to G5). The drawn core, the model and the datasheet were reviewed
+with runs on the extracted core (E1 to E11).
 
 .. list-table::
    :header-rows: 1
@@ -230,4 +231,90 @@ built (G1 to G5).
      - The stab bench opens the loop with the real core attached, so it sees
        whichever load applies.
      - The stab bench.
-
+   * - E1
+     - Both follower stages of the signal ground mirror vbp, which the trim
+       scales. At slow_cold the margin fell to 62.1 degrees at code 14 and
+       58.9 degrees at code 15, because the nulling resistor left a loop-gain
+       shelf near 0 dB from 10 kHz to 40 kHz. The stab bench ran at code 8
+       only.
+     - major
+     - The locked stability rows are judged at codes 0, 8 and 15. The first
+       stage now runs from 32 unit legs instead of 51, the Miller units are
+       0.62 pF instead of 1 pF, and the mirror legs and the sink are smaller,
+       which takes the shelf under 0 dB and the pole at x above the crossing.
+       The follower stays on vbp, its only bias input.
+     - Rows vsg_stability and buffer_stability at codes 0, 8 and 15 at every
+       corner, the crossings run, and the planted fault that wires both
+       Miller units past the nulling resistor.
+   * - E2
+     - At slow_cold one of 30 mismatch samples of the stab bench found no
+       operating point.
+     - moderate
+     - The opened loops start at signal ground (a nodeset on vout and both
+       loop-break nets), and every one of the 30 samples solves.
+     - Row vsg_stability_mismatch (30 samples at slow_cold, codes 0, 8 and
+       15).
+   * - E3
+     - Q sat 2 % to 3.5 % above its centre over 200 samples, because C1 was
+       loaded more than C2 and the signal ground still rippled.
+     - minor
+     - C2's units are 5 % taller than C1's. Shrinking C1 instead centred Q
+       too but raised the output noise over 120 uV at tt. The retuned follower
+       also lowered the ripple at tt.
+     - Rows q and ground_q, and the 200-sample ``make mismatch`` table in the
+       design notes.
+   * - E4
+     - The tail array cancels only linear gradients for G1, G2 and G4, and
+       has dummies only at its row ends.
+     - moderate
+     - Not yet. The tail array is redrawn as a cell of its own with a dummy
+       ring when the transconductor and the tail array become cells of the
+       core.
+     - Not covered yet.
+   * - E5
+     - Metal3 rails cross every pair gate, and one riser runs over one finger
+       of G3's and G4's inn device only.
+     - moderate
+     - Not yet, with the core's rework as E4.
+     - Not covered yet.
+   * - E6
+     - The capacitor array has no dummy ring, C2's joining strips add more
+       capacitance than C1's, and the core has no fill exclusion, guard ring
+       or antenna diode on vsg.
+     - low
+     - Not yet, with the core's rework as E4 and the channel's top level.
+     - Not covered yet.
+   * - E7
+     - The model's distortion below 1 % is up to seven times lower than the
+       transistors'.
+     - minor
+     - Not yet. The transistor comparison of v1 and vout comes with the
+       documents' rework after the channel is drawn.
+     - Not covered yet.
+   * - E8
+     - The three-transconductor stress record breaks the 1 dB limit at
+       slow_cold and fast_hot, while the records quote tt only.
+     - minor
+     - Not yet, with E7.
+     - Not covered yet.
+   * - E9
+     - The crossings table and several quoted figures were stale.
+     - minor
+     - The crossings were rerun on the drawn blocks and the figures that
+       this work changed were regenerated. The remaining stale figures (the
+       tail description and kappa) are corrected with E7.
+     - The crossings run recorded in the design notes.
+   * - E10
+     - The -300 mV step overshoots 15.4 mV at fast_hot, more than in the
+       first cut.
+     - note
+     - Not traced yet. No row covers the step.
+     - Not covered.
+   * - E11
+     - The signal ground draws 41.5 nA of the 74.7 nA at tt, and the rhigh
+       divider's current rises about 1.6 times at fast_hot.
+     - note
+     - The follower's first stage draws a third less, so the channel draws
+       70.1 nA at tt. The idle bench prints the current of each block, and the
+       datasheet gives the split at each corner. The divider is unchanged.
+     - Row supply_current and the idle bench's split.
