@@ -202,8 +202,9 @@ def spread_lines(run, bench="ac", names=("f0_hz", "q", "peak_gain_db", "offset_m
 def characteristics(config, run):
     """Minimum, typical and maximum of every row over the corners and samples, as an RST table.
 
-    Typical is the figure at tt, or the mean of the tt samples where the row has
-    no nominal run there.
+    Typical is the figure at tt, the one at code 8 where the row is judged at
+    several codes, or the mean of the tt samples where the row has no nominal
+    run there.
     """
     lines = [".. list-table::", "   :header-rows: 1", ""]
     lines += rst_row(("Row", "Min", "Typ", "Max", "Unit", "Limit", "Source"))
@@ -217,8 +218,14 @@ def characteristics(config, run):
         words = [value["where"].split() for value in figures]
         nominal = [n for n, where in zip(numbers, words) if where[:1] == ["tt"] and "sample" not in where]
         samples = [n for n, where in zip(numbers, words) if where[:2] == ["tt", "sample"]]
-        typical = f"{nominal[0]:.4g}" if len(nominal) == 1 else (
-            f"{statistics.mean(samples):.4g}" if samples else "")
+        middle = [n for n, where in zip(numbers, words)
+                  if where[:1] == ["tt"] and "sample" not in where and "code=8" in where]
+        if len(nominal) == 1:
+            typical = f"{nominal[0]:.4g}"
+        elif len(middle) == 1:
+            typical = f"{middle[0]:.4g}"
+        else:
+            typical = f"{statistics.mean(samples):.4g}" if samples else ""
         source = figure_source(run, row)
         name = row["name"] + (" (stretch)" if row.get("stretch") else "")
         cells = (name, f"{min(numbers):.4g}", typical, f"{max(numbers):.4g}", row.get("unit", ""),

@@ -155,14 +155,24 @@ def main():
     parser.add_argument("--records", default="build/signoff/records.sim.stress3/spec/stress3/tt")
     parser.add_argument("--model", default="build/model", help="folder of make model-stress and model-thd")
     parser.add_argument("--out", default="doc")
+    parser.add_argument("--curves", default="response,stress,noise,thd",
+                        help="which curves to draw, with commas between them")
     args = parser.parse_args()
+    chosen = args.curves.split(",")
+    unknown = set(chosen) - {"response", "stress", "noise", "thd"}
+    if unknown:
+        sys.exit(f"curves: no curve named {', '.join(sorted(unknown))}")
     spec = pathlib.Path(args.signoff) / "spec"
     out = pathlib.Path(args.out)
     try:
-        response(spec, out)
-        stress(spec, pathlib.Path(args.records), pathlib.Path(args.model), out)
-        noise(spec, out)
-        thd(spec, pathlib.Path(args.model), out)
+        if "response" in chosen:
+            response(spec, out)
+        if "stress" in chosen:
+            stress(spec, pathlib.Path(args.records), pathlib.Path(args.model), out)
+        if "noise" in chosen:
+            noise(spec, out)
+        if "thd" in chosen:
+            thd(spec, pathlib.Path(args.model), out)
     except (measure.MeasurementError, OSError, ValueError, KeyError) as error:
         sys.exit(f"curves: {error}")
 

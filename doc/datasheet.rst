@@ -3,7 +3,7 @@ TARQ subthreshold bandpass channel
 
 TARQ is one channel of a gm-C bandpass filter for the always-on acoustic front
 end of a speech wake-up chip. It has a 1 kHz centre, a Q of 2 and unity peak
-gain, draws 75 nA from 1.2 V, and is built from sg13_lv devices in IHP SG13G2
+gain, draws 70 nA from 1.2 V, and is built from sg13_lv devices in IHP SG13G2
 for 1.08 V to 1.32 V and 0 °C to 70 °C. Its distinguishing property is that it
 stays damped under an input far beyond its linear range: when a large tone
 saturates the input transconductor, the gain falls and Q stays where it was.
@@ -25,7 +25,7 @@ Block diagram
 
 ::
 
-                   +-------------------- tarq_core (drawn) -------------+
+                   +-------------------- tarq_core ----------------------+
     vin o--[10k]---|-> G1(+vin, -vsg) ---------+                        |
                    |   G4(+vsg, -v1)  ---------+--> v1 --+--------------|--> tarq_buf --o vout (1 pF)
                    |   G3(+vsg, -v2)  ---------+         |              |
@@ -41,8 +41,8 @@ Block diagram
    * - Block
      - Contents
    * - tarq_core
-     - four transconductors (tarq_gm), their tail array (tarq_tails) and C1, C2
-       of 10 pF each in cap_cmim, drawn in Magic
+     - four transconductors (tarq_gm), their tail array (tarq_tails), C1 of
+       10.0 pF and C2 of 10.5 pF in cap_cmim
    * - tarq_gm
      - subthreshold PMOS pair with two diffusors at half its W/L between the
        sources, split tails and a cascoded NMOS mirror
@@ -51,7 +51,8 @@ Block diagram
        (G2 and G3 two units a side, G1 and G4 one)
    * - tarq_bias
      - PMOS reference for the PTAT current: 34 fixed legs and four binary trim
-       groups, each switched in its drains by a thick-oxide PMOS
+       groups of unit legs (tarq_trim_leg), each group switched in its drains
+       by a thick-oxide PMOS (tarq_trim_switch)
    * - tarq_vsg
      - rhigh divider at 0.4 vdd and a two-stage Miller follower that holds vsg
    * - tarq_buf
@@ -137,19 +138,22 @@ current drawn by an ideal source in the testbench.
 .. include:: characteristics.rst
 
 Unless a figure names another run, every figure in this datasheet comes from
-that sign-off run, on transistors with the extracted core and the schematic
-periphery, and a figure of the real-number model says so.
+that sign-off run, on transistors with every block simulated from its
+extraction, and a figure of the real-number model says so.
 
 The characteristics come from the sign-off run named above the first table
 (``signoff run signoff/tarq.toml``), on transistors at three corners:
 tt (1.2 V, 27 °C), slow_cold (ss, 1.08 V, 0 °C, high resistance and
 capacitance) and fast_hot (ff, 1.32 V, 70 °C, low resistance and capacitance).
-"Extracted core, schematic periphery" means that tarq_core was simulated from
-Magic's extraction of the drawn layout and the bias, signal ground and output
-follower from their schematics. Where a row has mismatch samples (Q and
-ground_q, 20 fixed-seed samples a corner), Typ is the mean of the tt samples.
-f0_trimmed is read at the code chosen for the corner (see Trimming one part);
-every other row runs at code 8.
+"Extracted" means that the core, the bias with its trim legs and switches, the
+signal ground and the output follower were simulated from Magic's extraction
+of their drawn layouts, wired by the channel's schematic with two estimated
+wire loads. The model's fit reads the schematic transconductor and tail array,
+which its source names. Where a row has mismatch samples (Q and ground_q, 20
+fixed-seed samples a corner), Typ is the mean of the tt samples. The stability
+rows are judged at codes 0, 8 and 15, and Typ is their figure at code 8.
+f0_trimmed is read at the code chosen for the corner (see Trimming one part),
+and every other row runs at code 8.
 
 The rows are these. f0_trimmed is the centre after trim, q and peak_gain the
 small-signal Q and peak gain from vin to vout, noise the output noise from
@@ -169,13 +173,14 @@ Mismatch
 The spread table above gives f0, Q, peak gain and the output offset (vout
 against vsg at the operating point) over the 20 mismatch samples of the ac
 bench at each corner, untrimmed at code 8. The untrimmed f0 has a sigma of
-about 15.6 Hz (1.6 %), which trim takes out for each part. Q and the peak gain
+about 12.5 Hz (1.3 %), which trim takes out for each part. Q and the peak gain
 are not trimmed, so their spread is what you get: the peak gain has a sigma of
-0.25 dB to 0.35 dB, and the worst Q of the 60 samples is 2.19. With the source
-on a quiet 0.4 vdd (row ground_q) the worst Q is 2.22, against the
-specification's 2.3. The output offset has a sigma of about 2 mV and stays
-within -4.7 mV to +3.3 mV over the 60 samples. The nominal offset is at most
-0.11 mV (at fast_hot).
+0.27 dB to 0.38 dB, and the worst Q of the 60 samples is 2.13. With the source
+on a quiet 0.4 vdd (row ground_q) the worst Q is 2.16, against the
+specification's 2.3. The output offset has a sigma of about 1.7 mV and stays
+within -4.6 mV to +2.0 mV over the 60 samples. The nominal offset is at most
+0.11 mV (at fast_hot). Over 200 samples at tt and slow_cold (``make
+mismatch``) the spreads are those of the table in the design notes.
 
 Signal ground
 -------------
@@ -185,19 +190,60 @@ and driven by a two-stage follower with a Miller capacitor and nulling
 resistor. Both filter capacitors return to vsg, so their signal current flows
 into it, and the follower must hold vsg stiff at audio frequencies. The ground
 bench drives vin from a quiet 0.4 vdd instead of from vsg and reads how far vsg
-moves per volt of input at 1 kHz: 18.3 mV/V at tt, 18.4 mV/V at slow_cold and
-16.6 mV/V at fast_hot. You should read vout against vsg, because
+moves per volt of input at 1 kHz: 16.4 mV/V at tt, 16.0 mV/V at slow_cold and
+34.5 mV/V at fast_hot. You should read vout against vsg, because
 noise and ripple on vsg are common to vin, v1, v2 and vout. A source referred
 to a quiet 0.4 vdd, as a shared preamplifier would be, sees the same filter
 (rows ground_q and ground_peak_gain). Do not load vsg with more than the next
 stage's reference input. vsg has no load capacitor, and its phase margin (row
-vsg_stability) was shown with the channel's own load only.
+vsg_stability, at least 79 degrees at codes 0, 8 and 15 at every corner) was
+shown with the channel's own load only.
+
+Supply current
+--------------
+
+The idle bench reads the current of each block from a transient after 15 ms
+of settling, at code 8 and without signal. The bias column is the PTAT
+current that the bias diode carries, which the total leaves out.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Signal ground (nA)
+     - Core (nA)
+     - Output follower (nA)
+     - Total without PTAT (nA)
+     - Bias, PTAT (nA)
+   * - tt
+     - 36.9
+     - 17.6
+     - 15.6
+     - 70.1
+     - 10.0
+   * - slow_cold
+     - 30.4
+     - 16.0
+     - 14.2
+     - 60.6
+     - 9.1
+   * - fast_hot
+     - 48.9
+     - 20.4
+     - 18.1
+     - 87.4
+     - 11.5
+
+These figures come from ``signoff sim signoff/tarq.toml idle --corner
+tt,slow_cold,fast_hot`` at revision bfcb345, with every block extracted. The
+signal ground's share rises at fast_hot, because the rhigh divider's current
+follows the resistor's -2300 ppm/K and its bcs corner.
 
 Trimming one part
 -----------------
 
 A set trim bit removes its group of reference legs, so a higher code gives
-more current and a higher f0. Code 8 is the untrimmed centre (984 Hz at tt).
+more current and a higher f0. Code 8 is the untrimmed centre (957 Hz at tt).
 The span runs from about -16 % (code 0) to +20 % (code 15) about code 8, in
 monotonic steps of 2.0 % to 3.0 %, and one code scales every current together,
 so Q and the peak gain do not move with the code. To trim one part:
@@ -210,9 +256,9 @@ so Q and the peak gain do not move with the code. To trim one part:
    over supply and temperature.
 
 The trim bench does exactly this for each process corner's nominal device and
-gives codes 9 (tt), 12 (slow_cold) and 4 (fast_hot). The held centre stays
+gives codes 10 (tt), 13 (slow_cold) and 5 (fast_hot). The held centre stays
 within the specification's 5 % over supply and temperature (row f0_trimmed).
-Each off switch leaks under 2 % of an LSB leg at 70 °C (row trim_leakage).
+Each off switch leaks under 1.2 % of an LSB leg at 70 °C (row trim_leakage).
 
 PTAT bias input
 ---------------
@@ -249,8 +295,8 @@ The SystemVerilog model in model/ holds four saturating transconductors and
 the two capacitors, with the output follower as one pole. The model bench
 fits every parameter at the corner from runs it makes itself: the
 transconductor bench for both sizes, and the capacitance of v1 and v2 against
-vsg on the extracted core. Its centre lies 0.31 % (tt), 0.22 % (slow_cold) and
-0.81 % (fast_hot) below the transistors' (row model_agreement). The model carries the records that are
+vsg on the extracted core. Its centre lies 0.18 % (tt), 0.24 % (slow_cold) and
+0.58 % (fast_hot) below the transistors' (row model_agreement). The model carries the records that are
 too long for sign-off, such as full THD sweeps and long two-tone inputs (``make
 model-stress``, ``make model-thd``). Their results are in the document on the
 real-number model and its long records. You can also run the model with three
@@ -261,15 +307,43 @@ transconductor buys.
 Layout
 ------
 
-The core is drawn by layout/tarq_core.tcl from the kit's device generators
-(``make layout``). Each input pair and its diffusors are drawn A B B A in one
-well, the tail array is point-symmetric with dummies, and C1 and C2 are a 4 by
-4 common-centroid array of cap_cmim units. The core measures 200.4 µm by
-197.2 µm (39,509 µm²), has zero DRC errors and matches its schematic in LVS
-(``signoff run signoff/tarq_core.toml`` in the same clean-clone run). The
-extraction adds about 1 % of wiring capacitance to v1 and v2, which lowered f0
-by 1.5 % against the schematic core (ac bench at revision 60f5c04, compared in
-the design notes).
+Every block is drawn by its own script in layout/ from the kit's device
+generators (``make layout``), and each passes its own sign-off configuration
+with zero DRC errors, an LVS match and one row on the block alone.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Area (µm²)
+     - Matching
+   * - tarq_core
+     - 39,659
+     - each input pair and its diffusors A B B A in one well, a
+       point-symmetric tail array with dummies, C1 and C2 in a 4 by 4
+       common-centroid array of cap_cmim units
+   * - tarq_bias
+     - 5,615
+     - 49 unit legs in a 7 by 7 grid inside a ring of 32 dummy legs, every
+       trim group's centroid on the fixed legs' centroid, the thick-oxide
+       switches beside the array
+   * - tarq_vsg
+     - 51,610
+     - the five divider segments in one row between two dummy segments, the
+       input pair A B B A, the mirror sides and the sink side by side
+   * - tarq_buf
+     - 16,309
+     - the input pair A B B A in the tail's well, the mirror stacks side by
+       side, the two degeneration resistors side by side in one orientation
+
+The areas come from the same sign-off run. The blocks are not yet placed as
+one macro, so the channel's wiring between them is the schematic's, with two
+estimated wire loads (20 fF on vbp and on vsg). The extraction of the core adds
+about 1 % of wiring capacitance to v1 and v2, which lowered f0 by 1.5 % against
+the schematic core (ac bench at revision 60f5c04, compared in the design
+notes). C2's units are 5 % taller than C1's, because the output follower's
+gate and the wiring load v1 more than v2, and with equal units the nominal Q
+on the extraction was 2.04.
 
 .. image:: tarq_core.png
 
@@ -293,9 +367,10 @@ was made, and the design notes give each with its run.
      - The chip has one supply. 0.4 vdd leaves headroom for the PMOS pairs'
        tails above the input and for the NMOS mirrors below the outputs at
        slow_cold, 1.08 V.
-   * - C1 = C2 = 10 pF of cap_cmim (3.2 pF before)
+   * - C1 = 10 pF and C2 = 10.5 pF of cap_cmim (3.2 pF before)
      - Output noise falls with C. 10 pF meets the specification's noise limit
-       with margin and comes close to the 120 µV stretch row.
+       with margin and brings the noise under the 120 µV stretch row. C2 is
+       larger to balance the load that the output follower puts on v1.
    * - Tails of about 2.9 nA and 5.9 nA at tt (1.25 nA and 2.5 nA before)
      - G = κ Ib / 3UT must give 1 kHz on 10 pF. The tail unit was sized from G
        measured in a DC sweep, because this kit's κ (0.85) is not the
@@ -321,7 +396,9 @@ was made, and the design notes give each with its run.
        0.014.
    * - Two-stage signal-ground follower
      - The capacitors' signal current flows into vsg. A one-stage follower let
-       vsg follow the input, which a bench referred to vsg did not show.
+       vsg follow the input, which a bench referred to vsg did not show. Its
+       first stage runs at half the second stage's current with 1.2 pF of
+       Miller capacitance, so it stays stable at every trim code.
    * - Four-bit binary trim on pins, 34 fixed reference legs
      - cap_cmim moves ±10 % over its corners. The trim covers it in steps of
        at most 3.0 %, and 34 fixed legs put code 8 within one step of 1 kHz
@@ -336,14 +413,18 @@ was made, and the design notes give each with its run.
 Curves
 ------
 
-The curves are drawn by doc/curves.py from the sign-off run of the
-characteristics above and from the long records on the model, which ran on
-revision 631bd15 (``make model-stress`` and ``make model-thd``, the same design).
+The curves are drawn by doc/curves.py. The response and noise curves come
+from the sign-off run of the characteristics above (``python3 doc/curves.py
+--curves response,noise``). The stress and distortion curves come from the
+sign-off run of revision b1c7ddc, with the extracted core and the other blocks
+on their schematics, and from the long records on the model, which ran on
+revision 631bd15 (``make model-stress`` and ``make model-thd``). Both predate the
+drawn periphery, the retuned signal ground and the larger C2.
 
 .. image:: response.png
 
 Response from vin to vout at code 8 at the three corners, and at every trim
-code at tt (extracted core, schematic periphery, ac and trim benches).
+code at tt (every block extracted, ac and trim benches).
 
 .. image:: stress.png
 
@@ -356,7 +437,7 @@ three.
 .. image:: noise.png
 
 Output noise density at tt with the four largest device contributions and
-their integrated shares (extracted core, schematic periphery, noise bench).
+their integrated shares (every block extracted, noise bench).
 Device names in the core are those of the extraction.
 
 .. image:: thd.png

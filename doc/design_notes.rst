@@ -432,17 +432,50 @@ and bias. The worst of the 30 mismatch samples at slow_cold read 99.6 degrees
      - 105.1
      - 111.9
 
-At tt the ripple on vsg fell from 18.27 mV/V to 16.17 mV/V before the merge of
-the drawn bias (ground bench), and reads 15.79 mV/V after it. The
+At tt the ripple on vsg fell from 18.27 mV/V to 16.17 mV/V (ground bench, with
+the bias on its schematic), and reads 15.79 mV/V with the drawn bias. The
 channel's supply current fell from 74.69 nA to 70.10 nA, of which the signal
 ground draws 36.9 nA (idle bench). Note that at fast_hot the ripple rose from
-16.6 mV/V to 33.1 mV/V before the merge (31.4 mV/V after it). At that corner x rests near 70 mV, and the cascodes of
-the single-device mirror legs work with only a few millivolts across them. A
-version with two stacked 0.44 um devices in each leg held 20.7 mV/V there, but
-its tt ripple (18.1 mV/V) and margin (75 degrees at fast_hot and code 0) were
-worse. These comparisons, the fast_hot ripple of the old follower and the
-figures for b = 5 come from the ground and stab decks that ``signoff sim`` wrote before
-the merge, rerun by hand in ngspice with only the follower's subcircuit exchanged.
+16.6 mV/V to 33.1 mV/V (31.4 mV/V with the drawn bias). At that corner x rests
+near 70 mV, and the cascodes of the single-device mirror legs work with only a
+few millivolts across them. No row limits the ripple, and ground_q and
+ground_peak_gain hold there. A version with two stacked 0.44 um devices in each
+leg held 20.7 mV/V there, but its tt ripple (18.1 mV/V) and margin (75 degrees
+at fast_hot and code 0) were worse. These comparisons, the fast_hot ripple of
+the old follower and the figures for b = 5 come from the ground and stab decks
+that ``signoff sim`` wrote with the bias on its schematic, rerun by hand in
+ngspice with only the follower's subcircuit exchanged.
+
+The planted fault of this block wired one of the two Miller units to x. With
+the smaller Miller units that slip left 65.4 degrees at tt and code 0, so it no
+longer broke vsg_stability. The fault now wires both units to x, past the
+nulling resistor, and it reads 54.0 degrees at tt (drawn follower).
+
+Opened follower loops without an operating point
+------------------------------------------------
+
+At slow_cold, mismatch sample 28 of 30 of the stab bench failed gmin and
+source stepping, and ngspice fell back to a transient operating point, which
+the post script refuses (``signoff sim signoff/tarq.toml stab --corner
+slow_cold --samples 30``, extracted core, schematic periphery). The same
+sample solved in the ac bench, where vout is not behind a loop-break source.
+The stab bench now sets vout and both loop-break nets to 0.4 vdd as well as
+vsg, and all 30 samples solve. The row vsg_stability_mismatch holds the 30
+samples at codes 0, 8 and 15.
+
+Q centred by shrinking C1
+-------------------------
+
+With equal capacitor units the extracted core gave a nominal Q of 2.041 at tt
+in the ac bench and 2.068 in the ground bench, because the output follower's
+gate and the wiring load v1 more than v2. Shortening C1's units from 27.7 um
+to 26.2 um centred Q (1.990 and 2.013 with the retuned follower), but the
+smaller capacitance raised the output noise at tt from 119.3 uV to 121.2 uV,
+over the 120 uV stretch row. C2's units were grown from 27.7 um to 29.2 um
+instead. That gives a Q of 1.989 (ac) and 2.010 (ground) with 118.6 uV of
+noise, and the untrimmed centre at tt falls from 1008.8 Hz to 957.8 Hz, which
+sits better in the trim range (``signoff sim`` at tt with no samples, every
+block extracted but the signal ground).
 
 Drawing the signal ground
 -------------------------

@@ -189,6 +189,14 @@ def test_characteristics_of_known_values(tmp_path):
         ["agree", "-0.9", "-0.2", "-0.2", "%", "at most 3", "model against extracted but tarq_vsg"]
 
 
+def test_characteristics_take_code_8_as_typical(tmp_path):
+    config, run = characteristics_run(tmp_path, "q,tt code=15,2.3,,schematic\nq,tt code=8,2.1,,schematic\n"
+                                                "q,tt code=0,1.9,,schematic\nq,fast_hot code=0,1.8,,schematic\n"
+                                                "agree,tt,-0.2,%,schematic\n")
+    rows = "\n".join(results.characteristics(config, run)).split("   * - ")[2:]
+    assert [cell.strip() for cell in rows[0].split("\n     -")][:4] == ["q", "1.8", "2.1", "2.3"]
+
+
 @pytest.mark.parametrize("values", ["q,tt,2.0,,schematic\n", "q,tt,2.x,,schematic\nagree,tt,1,%,schematic\n"])
 def test_characteristics_refuse_missing_or_garbled_values(tmp_path, values):
     config, run = characteristics_run(tmp_path, values)
