@@ -104,6 +104,30 @@ proc place {child name x y} {
     identify $name
 }
 
+# make the 16-finger row of 0.5 um by 10 um unit legs that the followers' tails use
+proc leg_row_cell {} {
+    return [device sg13_lv_pmos w 0.5 l 10 nf 16 guard 0 botc 0 viagate 0 viasrc 0 viadrn 0]
+}
+
+# place a leg row and wire its fingers
+# The gates meet a Metal1 strip above the row. Sources drop 1.3 um in Metal1 to a tap
+# strip below the row, and drains 2.3 um in Metal2 to a bus, both drawn by the caller.
+proc leg_row {cell name x y} {
+    place $cell $name $x $y
+    rect m1 [expr {$x - 85.7}] [expr {$y + 0.295}] [expr {$x + 82.85}] [expr {$y + 0.655}]
+    stack [expr {$x - 85.5}] [expr {$y + 0.475}] m1 m2
+
+    for {set finger 0} {$finger <= 16} {incr finger} {
+        set xf [expr {$x - 83.04 + 10.38 * $finger}]
+        if {$finger % 2} {
+            vwire m1 $xf [expr {$y - 0.095}] [expr {$y - 1.3}]
+        } else {
+            stack $xf [expr {$y - 0.095}] m1 m2
+            vwire m2 $xf [expr {$y - 0.095}] [expr {$y - 2.3}]
+        }
+    }
+}
+
 # draw tap strips with a row of contacts
 proc ntap {x1 x2 y} {
     rect nsd $x1 [expr {$y - 0.25}] $x2 [expr {$y + 0.25}]

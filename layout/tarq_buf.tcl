@@ -5,7 +5,7 @@ source [file join $root layout draw.tcl]
 
 # make the device cells
 # Every MOS has its gate contacts on the top side only, so its source and drain leave downwards.
-set tail [device sg13_lv_pmos w 0.5 l 10 nf 16 guard 0 botc 0 viagate 0 viasrc 0 viadrn 0]
+set tail [leg_row_cell]
 set pair [device sg13_lv_pmos w 5 l 4 nf 2 guard 0 botc 0 viagate 0 viasrc 0 viadrn 0]
 set cascode [device sg13_lv_nmos w 10 l 1 nf 1 guard 0 botc 0 viagate 0 viasrc 0 viadrn 0]
 set stack [device sg13_lv_nmos w 0.7 l 10 nf 1 guard 0 botc 0 viagate 0 viasrc 0 viadrn 0]
@@ -138,19 +138,7 @@ puts "tarq_buf: drawing the tail"
 set tail_x -25.0
 set rows {56.0 53.0 50.0 47.0}
 foreach y $rows k {0 1 2 3} {
-    place $tail m9_$k $tail_x $y
-    rect m1 [expr {$tail_x - 85.7}] [expr {$y + 0.295}] [expr {$tail_x + 82.85}] [expr {$y + 0.655}]
-    stack [expr {$tail_x - 85.5}] [expr {$y + 0.475}] m1 m2
-
-    for {set finger 0} {$finger <= 16} {incr finger} {
-        set x [expr {$tail_x - 83.04 + 10.38 * $finger}]
-        if {$finger % 2} {
-            vwire m1 $x [expr {$y - 0.095}] [expr {$y - 1.3}]
-        } else {
-            stack $x [expr {$y - 0.095}] m1 m2
-            vwire m2 $x [expr {$y - 0.095}] [expr {$y - 2.3}]
-        }
-    }
+    leg_row $tail m9_$k $tail_x $y
 
     # tie the well and collect the drains
     # The third tap strip runs on over the pair, so that the pair's part of the well is tapped too.

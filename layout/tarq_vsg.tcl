@@ -6,7 +6,7 @@ source [file join $root layout draw.tcl]
 # make the device cells
 set segment [rhigh 0.5 250 21]
 set nulling [rhigh 0.5 250 7]
-set tail [device sg13_lv_pmos w 0.5 l 10 nf 16 guard 0 botc 0 viagate 0 viasrc 0 viadrn 0]
+set tail [leg_row_cell]
 set pair [device sg13_lv_pmos w 5 l 4 nf 1 guard 0 botc 0 viagate 0 viasrc 0 viadrn 0]
 set cascode [device sg13_lv_nmos w 6.4 l 1 nf 1 guard 0 botc 0 viagate 0 viasrc 0 viadrn 0]
 set leg [device sg13_lv_nmos w 0.44 l 10 nf 1 guard 0 botc 0 viagate 0 viasrc 0 viadrn 0]
@@ -190,19 +190,7 @@ set tail_column 20.1
 set vsg_column 103.14
 set rows {158.0 m12a 161.0 m9a 164.0 m12b 167.0 m12c 170.0 m9b 173.0 m12d}
 foreach {y name} $rows {
-    place $tail $name $tail_x $y
-    rect m1 [expr {$tail_x - 85.7}] [expr {$y + 0.295}] [expr {$tail_x + 82.85}] [expr {$y + 0.655}]
-    stack [expr {$tail_x - 85.5}] [expr {$y + 0.475}] m1 m2
-
-    for {set finger 0} {$finger <= 16} {incr finger} {
-        set x [expr {$tail_x - 83.04 + 10.38 * $finger}]
-        if {$finger % 2} {
-            vwire m1 $x [expr {$y - 0.095}] [expr {$y - 1.3}]
-        } else {
-            stack $x [expr {$y - 0.095}] m1 m2
-            vwire m2 $x [expr {$y - 0.095}] [expr {$y - 2.3}]
-        }
-    }
+    leg_row $tail $name $tail_x $y
 
     # tie the well and collect the drains
     ntap [expr {$tail_x - 83.5}] [expr {$tail_x + 83.5}] [expr {$y - 1.3}]
