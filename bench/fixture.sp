@@ -24,6 +24,7 @@ Rtrim1 bit1 trim1 1k
 Rtrim0 bit0 trim0 1k
 
 * start the DC solution at signal ground
-* A mismatch sample at slow_cold failed gmin and source stepping without it, and
-* ngspice's fallback to a transient operating point rested in the unbiased state.
-.nodeset v(vsg)={0.4*vdd}
+* Mismatch samples at slow_cold failed gmin and source stepping without it, first
+* with vsg free and later, in the ground bench, with vout free, and ngspice's fallback
+* to a transient operating point rested in the unbiased state.
+.nodeset v(vsg)={0.4*vdd} v(vout)={0.4*vdd}

@@ -17,7 +17,7 @@ Vbreakbuf fbbuf vout dc 0 ac 0
 
 * start the opened loops at signal ground
 * A mismatch sample at slow_cold failed gmin and source stepping with vsg alone set.
-.nodeset v(vout)={0.4*vdd} v(fbbuf)={0.4*vdd} v(fbvsg)={0.4*vdd}
+.nodeset v(fbbuf)={0.4*vdd} v(fbvsg)={0.4*vdd}
 
 .control
 set wr_singlescale
