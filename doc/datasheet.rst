@@ -235,7 +235,7 @@ current that the bias diode carries, which the total leaves out.
      - 11.5
 
 These figures come from ``signoff sim signoff/tarq.toml idle --corner
-tt,slow_cold,fast_hot`` at revision bfcb345, with every block extracted. The
+tt,slow_cold,fast_hot`` at revision 6c5dd65, with every block extracted. The
 signal ground's share rises at fast_hot, because the rhigh divider's current
 follows the resistor's -2300 ppm/K and its bcs corner.
 

@@ -451,17 +451,23 @@ the smaller Miller units that slip left 65.4 degrees at tt and code 0, so it no
 longer broke vsg_stability. The fault now wires both units to x, past the
 nulling resistor, and it reads 54.0 degrees at tt (drawn follower).
 
-Opened follower loops without an operating point
-------------------------------------------------
+Mismatch samples without an operating point
+-------------------------------------------
 
 At slow_cold, mismatch sample 28 of 30 of the stab bench failed gmin and
 source stepping, and ngspice fell back to a transient operating point, which
 the post script refuses (``signoff sim signoff/tarq.toml stab --corner
 slow_cold --samples 30``, extracted core, schematic periphery). The same
 sample solved in the ac bench, where vout is not behind a loop-break source.
-The stab bench now sets vout and both loop-break nets to 0.4 vdd as well as
-vsg, and all 30 samples solve. The row vsg_stability_mismatch holds the 30
+The stab bench then set vout and both loop-break nets to 0.4 vdd as well as
+vsg, and all 30 samples solved. The row vsg_stability_mismatch holds the 30
 samples at codes 0, 8 and 15.
+
+The first 200-sample run of ``make mismatch`` (revision bfcb345, every block
+extracted) met the same failure in the ground bench at slow_cold, sample 61 of
+200. Rerun by hand in ngspice with the kit's models, that sample solved once
+vout started at 0.4 vdd. The bench fixture now starts vout there for every
+bench, and the stab bench adds only its two loop-break nets.
 
 Q centred by shrinking C1
 -------------------------
@@ -496,3 +502,211 @@ schematic follower (revision b143cad). In hand reruns of the fast_hot deck at
 code 0 in ngspice, removing the extracted wiring capacitors gave the schematic
 margin back. The wiring on vsg (about 78 fF to vdd, vbp and vss) was worth 1.2
 degrees, and the wiring on x (about 35 fF) 0.6 degrees.
+
+Q over 200 mismatch samples
+---------------------------
+
+``make mismatch`` ran the ac and ground benches with 200 fixed-seed samples at
+tt and slow_cold, untrimmed at code 8, on revision 6c5dd65 with every block
+extracted. Every one of the 800 runs solved. The table is printed by
+``bench/results.py --mismatch``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Corner
+     - Figure
+     - Mean
+     - Sigma
+     - Min
+     - Max
+     - Mean - 4 sigma
+     - Mean + 4 sigma
+   * - ac
+     - slow_cold
+     - f0_hz
+     - 870.4
+     - 15.91
+     - 826.5
+     - 923.1
+     - 806.7
+     - 934
+   * - ac
+     - slow_cold
+     - q
+     - 1.993
+     - 0.06666
+     - 1.818
+     - 2.159
+     - 1.727
+     - 2.26
+   * - ac
+     - slow_cold
+     - peak_gain_db
+     - 0.1883
+     - 0.325
+     - -0.6919
+     - 1.086
+     - -1.112
+     - 1.488
+   * - ac
+     - tt
+     - f0_hz
+     - 959.1
+     - 15.7
+     - 916.3
+     - 1014
+     - 896.3
+     - 1022
+   * - ac
+     - tt
+     - q
+     - 1.998
+     - 0.05977
+     - 1.839
+     - 2.146
+     - 1.759
+     - 2.237
+   * - ac
+     - tt
+     - peak_gain_db
+     - 0.1998
+     - 0.2901
+     - -0.5998
+     - 1.002
+     - -0.9605
+     - 1.36
+   * - ground
+     - slow_cold
+     - f0_hz
+     - 868.7
+     - 15.82
+     - 825
+     - 921.1
+     - 805.4
+     - 932
+   * - ground
+     - slow_cold
+     - q
+     - 2.016
+     - 0.06843
+     - 1.837
+     - 2.186
+     - 1.743
+     - 2.29
+   * - ground
+     - slow_cold
+     - peak_gain_db
+     - 0.2677
+     - 0.3291
+     - -0.618
+     - 1.177
+     - -1.049
+     - 1.584
+   * - ground
+     - tt
+     - f0_hz
+     - 957.1
+     - 15.61
+     - 914.5
+     - 1011
+     - 894.7
+     - 1020
+   * - ground
+     - tt
+     - q
+     - 2.021
+     - 0.06133
+     - 1.858
+     - 2.172
+     - 1.776
+     - 2.266
+   * - ground
+     - tt
+     - peak_gain_db
+     - 0.2761
+     - 0.2937
+     - -0.5281
+     - 1.089
+     - -0.8989
+     - 1.451
+
+Q now centres on 2.0 in the ac bench (mean 1.998 at tt) and sits 1 % higher in
+the ground bench (2.021), where the ripple on vsg remains. The 4 sigma span of
+Q stays inside the specification's 1.7 to 2.3 in both benches, with the ground
+bench's upper end at 2.29 at slow_cold (2.317 before Q was centred). The peak
+gain is not centred by the capacitors. Its 4 sigma span reaches +1.49 dB in
+the ac bench and +1.58 dB in the ground bench at slow_cold, against the
+specification's 1.5 dB, while the largest of the 800 samples is +1.18 dB. The
+peak-gain row is judged on the nominal device, and each part's peak gain is not
+trimmed, so this tail is a yield figure to watch rather than a failed row.
+
+Crossings on the drawn blocks
+-----------------------------
+
+``make crossings`` was rerun on revision 6c5dd65, with every block simulated
+from its extraction and the retuned signal ground. The stability rows now run
+at codes 0, 8 and 15 at every crossing. Every row that applies was met, no
+block stopped working, and the run printed no miss.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ff, 1.08 V, 70 C, fast passives
+     - ss, 1.08 V, 0 C, fast passives
+     - ff, 1.32 V, 70 C, slow passives
+     - ss, 1.32 V, 70 C, slow passives
+   * - ac f0 (Hz), q, peak gain (dB)
+     - 1057, 1.993, +0.08
+     - 1056, 1.996, +0.18
+     - 880, 1.980, +0.06
+     - 872, 1.978, +0.14
+   * - ground q, peak gain (dB), ripple (mV/V)
+     - 1.980, -0.05, 34.7
+     - 2.020, +0.27, 14.0
+     - 1.967, -0.07, 35.9
+     - 1.999, +0.21, 17.0
+   * - trim code, f0 (Hz)
+     - 5, 986
+     - 6, 1007
+     - 13, 999
+     - 13, 991
+   * - stab vsg at codes 0, 8, 15 (deg)
+     - 78.7, 81.6, 85.4
+     - 80.5, 85.2, 90.6
+     - 95.2, 101.0, 107.7
+     - 95.6, 102.0, 108.0
+   * - stab output at codes 0, 8, 15 (deg)
+     - 87.1, 86.3, 85.6
+     - 86.9, 86.2, 85.6
+     - 85.9, 85.4, 85.1
+     - 85.9, 85.4, 85.1
+   * - func tone gain (dB)
+     - -0.12
+     - +0.00
+     - -0.96
+     - -1.00
+   * - idle (nA)
+     - 83.2
+     - 66.6
+     - 78.7
+     - 78.0
+   * - leak ratio at 70 C
+     - 0.0113
+     - 0.0019
+     - 0.0113
+     - 0.0019
+   * - stress rise (dB), recovery (cycles)
+     - -5.44, 1.7
+     - -6.51, 1.9
+     - -4.05, 1.4
+     - not run
+
+The signal-ground follower's lowest margin, 78.7 degrees, is at the fast and
+hot crossing at 1.08 V and code 0, where rhigh is lowest and the shelf that
+the nulling resistor leaves sits nearest 0 dB. The two slow-passive crossings
+trim to code 13, two codes from the top, because the larger C2 lowered the
+untrimmed centre by about 3 %. The function rows there read -1.0 dB untrimmed.
+
