@@ -295,7 +295,7 @@ The SystemVerilog model in model/ holds four saturating transconductors and
 the two capacitors, with the output follower as one pole. The model bench
 fits every parameter at the corner from runs it makes itself: the
 transconductor bench for both sizes, and the capacitance of v1 and v2 against
-vsg on the extracted core. Its centre lies 0.18 % (tt), 0.24 % (slow_cold) and
+vsg on the extracted core. Its centre lies 0.18 % (tt), 0.23 % (slow_cold) and
 0.58 % (fast_hot) below the transistors' (row model_agreement). The model carries the records that are
 too long for sign-off, such as full THD sweeps and long two-tone inputs (``make
 model-stress``, ``make model-thd``). Their results are in the document on the

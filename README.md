@@ -48,7 +48,7 @@ in [doc/model_records.rst](doc/model_records.rst).
 
 ## Results
 
-The table below comes from the sign-off run of revision bfcb345 in a clean
+The table below comes from the sign-off run of revision 93313ea in a clean
 clone (`.ci/run`), printed by `python3 bench/results.py signoff/tarq.toml
 build/signoff/tarq`. The tt column holds the nominal figure, or the range of the
 20 fixed-seed mismatch samples where a row has them, or the figures at codes
@@ -63,26 +63,26 @@ schematic".
 
 | Row | Limit | tt | Worst | Where | Status | Source |
 |---|---|---|---|---|---|---|
-| f0_trimmed (Hz) | at least 950, at most 1050 | 1006.0 | 987.05 | slow_cold | met | extracted |
+| f0_trimmed (Hz) | at least 950, at most 1050 | 1005.8 | 987.06 | slow_cold | met | extracted |
 | q | at least 1.7, at most 2.3 | 1.9214 to 2.1221 (20 samples) | 2.1304 | slow_cold sample 12 | met | extracted |
 | peak_gain (dB) | at least -1.5, at most 1.5 | 0.16118 | 0.16118 | tt | met | extracted |
-| noise (uV rms) | at most 200 | 118.65 | 131.46 | fast_hot | met | extracted |
+| noise (uV rms) | at most 200 | 118.64 | 131.46 | fast_hot | met | extracted |
 | thd_amplitude (mV peak) | at least 20 | 107.11 | 98.067 | slow_cold | met | extracted |
-| stress_rise (dB) | at most 1 | -5.6319 | -4.8144 | slow_cold | met | extracted |
+| stress_rise (dB) | at most 1 | -5.6323 | -4.8142 | slow_cold | met | extracted |
 | stress_recovery (cycles) | at most 5 | 1.7 | 1.7 | tt | met | extracted |
-| supply_current (nA) | at most 100 | 70.0571 | 70.057 | tt | met | extracted |
+| supply_current (nA) | at most 100 | 70.057 | 70.057 | tt | met | extracted |
 | trim_leakage | at most 0.1 | 0.00462656 | 0.01132 | fast_hot temp=70 | met | extracted |
-| function_typical (dB) | at least -1.5, at most 1.5 | 0.024969 | 0.024969 | tt | met | extracted |
-| function (dB) | at least -3, at most 3 | 0.024969 | -1.0565 | slow_cold | met | extracted |
+| function_typical (dB) | at least -1.5, at most 1.5 | 0.025149 | 0.025149 | tt | met | extracted |
+| function (dB) | at least -3, at most 3 | 0.025149 | -1.0562 | slow_cold | met | extracted |
 | vsg_stability (deg) | at least 60 | 89.578 / 95.28 / 101.54 | 79.035 | fast_hot code=0 | met | extracted |
 | buffer_stability (deg) | at least 60 | 86.263 / 85.699 / 85.24 | 85.232 | fast_hot code=15 | met | extracted |
-| model_agreement (%) | at least -3, at most 3 | -0.17658 | -0.57609 | fast_hot | met on the schematic | model against extracted but tarq_gm, tarq_tails |
-| noise_stretch (uV rms), stretch | at most 120 | 118.65 | 118.65 | tt | met (stretch) | extracted |
+| model_agreement (%) | at least -3, at most 3 | -0.18034 | -0.57606 | fast_hot | met on the schematic | model against extracted but tarq_gm, tarq_tails |
+| noise_stretch (uV rms), stretch | at most 120 | 118.64 | 118.64 | tt | met (stretch) | extracted |
 | dynamic_range (dB), stretch | at least 40 | 56.263 | 56.263 | tt | met (stretch) | extracted |
 | ground_q | at least 1.7, at most 2.3 | 1.9416 to 2.1486 (20 samples) | 2.1577 | slow_cold sample 12 | met | extracted |
-| ground_peak_gain (dB) | at least -1.5, at most 1.5 | 0.23504 | 0.23504 | tt | met | extracted |
+| ground_peak_gain (dB) | at least -1.5, at most 1.5 | 0.23505 | 0.23505 | tt | met | extracted |
 | vsg_stability_mismatch (deg) | at least 60 |  | 96.026 | slow_cold code=15 sample 21 | met | extracted |
-| function_late_bias (dB) | at least -1.5, at most 1.5 | 0.024998 | 0.024998 | tt ptat_delay=1m | met | extracted |
+| function_late_bias (dB) | at least -1.5, at most 1.5 | 0.025077 | 0.025077 | tt ptat_delay=1m | met | extracted |
 
 The same run spreads f0, Q, the peak gain and the output offset (vout against
 vsg at the operating point, in mV) over the 20 mismatch samples of the ac bench
@@ -92,8 +92,8 @@ folder). f0 is untrimmed at code 8 here.
 | Corner | f0_hz | q | peak_gain_db | offset_mv |
 |---|---|---|---|---|
 | fast_hot | 1054 to 1091 (sigma 12.2) | 1.943 to 2.096 (sigma 0.0514) | -0.4076 to 0.6909 (sigma 0.272) | -4.595 to 1.971 (sigma 1.73) |
-| slow_cold | 853.6 to 893.2 (sigma 12.4) | 1.901 to 2.13 (sigma 0.0697) | -0.6196 to 0.925 (sigma 0.377) | -4.391 to 1.782 (sigma 1.69) |
-| tt | 942.1 to 982.8 (sigma 12.6) | 1.921 to 2.122 (sigma 0.0623) | -0.4863 to 0.8597 (sigma 0.334) | -4.333 to 1.859 (sigma 1.69) |
+| slow_cold | 853.6 to 893.5 (sigma 12.4) | 1.901 to 2.13 (sigma 0.0697) | -0.6196 to 0.925 (sigma 0.377) | -4.391 to 1.782 (sigma 1.69) |
+| tt | 941.9 to 982.6 (sigma 12.6) | 1.921 to 2.122 (sigma 0.0623) | -0.4862 to 0.8598 (sigma 0.334) | -4.332 to 1.859 (sigma 1.69) |
 
 Each drawn block passes its own configuration in the same run, with zero DRC
 errors, an LVS match and one row on the block alone at tt, slow_cold and
@@ -103,8 +103,8 @@ fast_hot:
 |---|---|---|---|---|---|---|
 | tarq_core | signoff/tarq_core.toml | 39,659 | 1,002 | core_q: quality factor on v1 | 1.987 | 1.982 (slow_cold) |
 | tarq_bias | signoff/tarq_bias.toml | 5,615 | 294 | trim_step: largest trim step (%) | 2.942 | 2.944 (slow_cold) |
-| tarq_vsg | signoff/tarq_vsg.toml | 51,610 | 4,034 | vsg_level: vsg against 0.4 vdd (%) | -0.001313 | -0.162 (fast_hot) |
-| tarq_buf | signoff/tarq_buf.toml | 16,309 | 872 | buf_gain: follower gain at 1 kHz (dB) | -0.004334 | -0.007501 (fast_hot) |
+| tarq_vsg | signoff/tarq_vsg.toml | 51,610 | 4,034 | vsg_level: vsg against 0.4 vdd (%) | -0.001333 | -0.1621 (fast_hot) |
+| tarq_buf | signoff/tarq_buf.toml | 16,309 | 872 | buf_gain: follower gain at 1 kHz (dB) | -0.004334 | -0.007502 (fast_hot) |
 
 A negative stress rise means that the 1 kHz output component falls while the
 105 Hz burst saturates G1, so the filter stays damped under an input far beyond
