@@ -87,10 +87,10 @@ def typical_value(values):
     nominal = [figure for where, figure in words if where[:1] == ["tt"] and "sample" not in where]
     if len(nominal) == 1:
         return nominal[0]
-    samples = [float(figure) for where, figure in words if where[:2] == ["tt", "sample"]]
-    if nominal or not samples:
+    sampled = [float(figure) for where, figure in words if where[:2] == ["tt", "sample"]]
+    if nominal or not sampled:
         return "" if not nominal else " / ".join(nominal)
-    return f"{min(samples):.5g} to {max(samples):.5g} ({len(samples)} samples)"
+    return f"{min(sampled):.5g} to {max(sampled):.5g} ({len(sampled)} samples)"
 
 
 def samples(bench_folder, names):
@@ -217,7 +217,7 @@ def characteristics(config, run):
             raise ResultsError(f"{row['name']}: no figure in the run")
         words = [value["where"].split() for value in figures]
         nominal = [n for n, where in zip(numbers, words) if where[:1] == ["tt"] and "sample" not in where]
-        samples = [n for n, where in zip(numbers, words) if where[:2] == ["tt", "sample"]]
+        sampled = [n for n, where in zip(numbers, words) if where[:2] == ["tt", "sample"]]
         middle = [n for n, where in zip(numbers, words)
                   if where[:1] == ["tt"] and "sample" not in where and "code=8" in where]
         if len(nominal) == 1:
@@ -225,7 +225,7 @@ def characteristics(config, run):
         elif len(middle) == 1:
             typical = f"{middle[0]:.4g}"
         else:
-            typical = f"{statistics.mean(samples):.4g}" if samples else ""
+            typical = f"{statistics.mean(sampled):.4g}" if sampled else ""
         source = figure_source(run, row)
         name = row["name"] + (" (stretch)" if row.get("stretch") else "")
         cells = (name, f"{min(numbers):.4g}", typical, f"{max(numbers):.4g}", row.get("unit", ""),
