@@ -15,8 +15,9 @@ cw_vsg vsg 0 20f
 Vbreakvsg fbvsg vsg dc 0 ac 0
 Vbreakbuf fbbuf vout dc 0 ac 0
 
-* start the opened loops at signal ground
-* A mismatch sample at slow_cold failed gmin and source stepping with vsg alone set.
+* start the loop-break nets at signal ground
+* The fixture starts vsg and vout there. A mismatch sample at slow_cold failed gmin and
+* source stepping while the nets behind the break sources were left free.
 .nodeset v(fbbuf)={0.4*vdd} v(fbvsg)={0.4*vdd}
 
 .control
