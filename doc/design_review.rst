@@ -199,7 +199,8 @@ with runs on the extracted core (E1 to E11).
        capacitor. The stab bench reads 101 degrees at tt, 79 at slow_cold and
        82 at fast_hot (extracted core, schematic periphery).
      - Row vsg_stability at every corner, and the planted fault that wires
-       one Miller unit past the resistor.
+       the Miller capacitance past the resistor (one unit until the retune of
+       E1, both units since).
    * - G2
      - The second stage's gm was 1.5 times lower than estimated, so the
        output impedance at 1 kHz was 140 kOhm and the ripple 1.2 %, not 0.8 %.
@@ -245,7 +246,11 @@ with runs on the extracted core (E1 to E11).
        The follower stays on vbp, its only bias input.
      - Rows vsg_stability and buffer_stability at codes 0, 8 and 15 at every
        corner, the crossings run, and the planted fault that wires both
-       Miller units past the nulling resistor.
+       Miller units past the nulling resistor. The block is drawn, so the
+       channel benches simulate its extraction and no longer read the
+       schematic. The fault therefore patches layout/tarq_vsg.tcl and is
+       rebuilt with make layout. The retuned follower kept 65 degrees with
+       one unit miswired, so the slip now covers both.
    * - E2
      - At slow_cold one of 30 mismatch samples of the stab bench found no
        operating point.
