@@ -13,7 +13,7 @@ Vsrc src vsg 0
 * The quiet reference carries no ripple, as a bank's preamplifier referred to its own ground.
 Xquiet vdd 0 vinq voutq vsgq iptatq trim3 trim2 trim1 trim0 tarq
 Vptatq iptatq sinkq 0
-Bptatq sinkq 0 I=10n*(temper+273.15)/300.15
+Bptatq sinkq 0 I={ptat_nominal}*(temper+273.15)/300.15
 Rsrcq quiet vinq 10k
 Vquiet quiet 0 {0.4*vdd}
 Cloadq voutq 0 1p
