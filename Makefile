@@ -4,18 +4,26 @@ PYTHON ?= python3
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := ac ground trim noise thd stress idle leak func stab dr model gm
+JOBS ?= 2
+comma := ,
+
+# channel benches, longest first; thd prints the dynamic range too, so dr is left out
+BENCHES := thd model trim stress func stab ac ground noise idle leak gm supply
+BLOCK_BENCHES := tarq_core:core tarq_bias:step tarq_vsg:vsg tarq_buf:buf
 
 .PHONY: setup tt test signoff crossings mismatch model-params model-stress model-thd layout picture lock clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
-# run every bench once at the typical corner and print its figures
+# run every bench once at the typical corner, with no mismatch samples, and print its figures
 tt: setup layout
-	@for bench in $(BENCHES); do \
-		echo "== $$bench at tt"; \
-		signoff sim signoff/tarq.toml $$bench --corner tt || exit 1; \
+	@echo "== channel benches at tt"
+	signoff sim signoff/tarq.toml $(BENCHES) --corner tt --samples 0 -j $(JOBS)
+	@for entry in $(BLOCK_BENCHES); do \
+		config=$${entry%%:*}; bench=$${entry#*:}; \
+		echo "== $$bench at tt ($$config)"; \
+		signoff sim signoff/$$config.toml $$bench --corner tt --samples 0 -j $(JOBS) || exit 1; \
 	done
 
 test: setup
@@ -24,31 +32,35 @@ test: setup
 signoff: setup layout
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
-		signoff run $$config || exit 1; \
+		signoff run $$config -j $(JOBS) || exit 1; \
 	done
 
 # run the shortest bench of each block at the crossings of the ranges, outside CI
 crossings: layout
-	bench/crossings.sh
+	JOBS=$(JOBS) bench/crossings.sh
 
-# fit the model at tt and carry the long records on it, outside CI
-MODEL_PARAMS := build/signoff/tarq.sim.model/spec/model/tt/params.txt
+# fit the model at each corner and carry the long records on it, outside CI
+RECORD_CORNERS := tt slow_cold fast_hot
+MODEL_RUNS := build/signoff/tarq.sim.model/spec/model
 
 model-params: layout
-	signoff sim signoff/tarq.toml model --corner tt
+	signoff sim signoff/tarq.toml model --corner $(subst $(eval) ,$(comma),$(RECORD_CORNERS)) -j $(JOBS)
 
 model-stress: model-params
 	mkdir -p build/model
-	$(PYTHON) model/records.py stress $(MODEL_PARAMS) | tee build/model/stress.log
-	signoff sim bench/records.toml stress3 --corner tt --samples 0 | tee -a build/model/stress.log
+	@for corner in $(RECORD_CORNERS); do \
+		echo "== model at $$corner"; \
+		$(PYTHON) model/records.py stress $(MODEL_RUNS)/$$corner/params.txt || exit 1; \
+	done | tee build/model/stress.log
+	signoff sim bench/records.toml stress3 --corner $(subst $(eval) ,$(comma),$(RECORD_CORNERS)) --samples 0 -j $(JOBS) | tee -a build/model/stress.log
 
 model-thd: model-params
 	mkdir -p build/model
-	$(PYTHON) model/records.py thd $(MODEL_PARAMS) | tee build/model/thd.log
+	$(PYTHON) model/records.py thd $(MODEL_RUNS)/tt/params.txt | tee build/model/thd.log
 
 # spread f0, Q and peak gain over 200 mismatch samples at tt and slow_cold, outside CI
 mismatch: setup layout
-	signoff sim signoff/tarq.toml ac ground --corner tt,slow_cold --samples 200 --out build/mismatch | tail -n 8
+	signoff sim signoff/tarq.toml ac ground --corner tt,slow_cold --samples 200 -j $(JOBS) --out build/mismatch | tail -n 8
 	$(PYTHON) bench/results.py --mismatch build/mismatch/spec/ac build/mismatch/spec/ground | tee build/mismatch/table.md
 
 lock:

@@ -18,7 +18,7 @@ for index in "${!corners[@]}"; do
 	[ "$index" -lt 3 ] && list+=(stress)
 	for bench in "${list[@]}"; do
 		echo "== $bench at $corner" | tee -a "$log"
-		if ! signoff sim bench/crossings.toml "$bench" --corner "$corner" --samples 0 2>&1 \
+		if ! signoff sim bench/crossings.toml "$bench" --corner "$corner" --samples 0 -j "${JOBS:-2}" 2>&1 \
 			| grep -E "^(row |$bench |SIGNOFF|error|Error)" | tee -a "$log"; then
 			echo "$bench at $corner failed or printed no figure" | tee -a "$log"
 			failed=1

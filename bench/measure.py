@@ -198,12 +198,13 @@ def settled_thd(time, value, frequency, periods=10):
 
 
 def amplitude_at_thd(thd_of, low, high, target=0.01, resolution=0.5, steps=6):
-    """Smallest amplitude in [low, high] where thd_of crosses target, by bisection.
+    """Smallest amplitude in [low, high] where thd_of crosses target.
 
-    A coarse sweep from low to high finds the first bracket, then bisection
-    narrows it to the resolution. Returns (amplitude, sweep), where sweep lists
-    every (amplitude, thd) evaluated. An amplitude of high with nothing over the
-    target means the crossing lies above the range.
+    A coarse sweep from low to high finds the first bracket, which false
+    position on log THD against log amplitude then narrows to the resolution.
+    Returns (amplitude, sweep),
+    where sweep lists every (amplitude, thd) evaluated. An amplitude of high
+    with nothing over the target means the crossing lies above the range.
     """
     if not 0 < low < high:
         raise MeasurementError("bad search range")
@@ -219,20 +220,38 @@ def amplitude_at_thd(thd_of, low, high, target=0.01, resolution=0.5, steps=6):
     grid = list(np.geomspace(low, high, steps))
     if evaluate(grid[0]) >= target:
         return grid[0], sweep
-    below = grid[0]
+    below, thd_below = grid[0], sweep[-1][1]
     for amplitude in grid[1:]:
-        if evaluate(amplitude) >= target:
-            above = amplitude
+        distortion = evaluate(amplitude)
+        if distortion >= target:
+            above, thd_above = amplitude, distortion
             break
-        below = amplitude
+        below, thd_below = amplitude, distortion
     else:
         return high, sweep
+
+    # Illinois false position on log THD against log amplitude
+    margin = 0.25 * resolution
+    weight_below = weight_above = 1.0
+    last = None
     while above - below > resolution:
-        middle = 0.5 * (below + above)
-        if evaluate(middle) >= target:
-            above = middle
+        if thd_below > 0:
+            error_below = weight_below * math.log(thd_below / target)
+            error_above = weight_above * math.log(thd_above / target)
+            fraction = error_below / (error_below - error_above)
+            guess = below * (above / below) ** fraction
         else:
-            below = middle
+            guess = 0.5 * (below + above)
+        point = min(max(guess, below + margin), above - margin)
+        distortion = evaluate(point)
+        if distortion >= target:
+            above, thd_above = point, distortion
+            weight_above, weight_below = 1.0, (0.5 * weight_below if last == "above" else 1.0)
+            last = "above"
+        else:
+            below, thd_below = point, distortion
+            weight_below, weight_above = 1.0, (0.5 * weight_above if last == "below" else 1.0)
+            last = "below"
     return 0.5 * (below + above), sweep
 
 

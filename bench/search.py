@@ -105,19 +105,18 @@ def distortion_search(tag):
     return amplitude
 
 
-def thd():
-    post.show("amp_1pct_mv", distortion_search("thd"))
-
-
-def dr():
-    amplitude = distortion_search("dr")
+def distortion():
+    """The 1% THD amplitude, and the dynamic range that it gives with the input-referred noise."""
+    amplitude = distortion_search("thd")
     _, _, in_uv, _ = post.noise_figures(simulate("noise.sp", "noise"))
     print(f"input-referred noise {in_uv:.4g} uV rms, amplitude at 1% THD {amplitude:.4g} mV peak")
+    post.show("amp_1pct_mv", amplitude)
     post.show("dr_db", measure.dynamic_range_db(amplitude, in_uv))
 
 
 if __name__ == "__main__":
-    searches = {"trim": trim, "thd": thd, "dr": dr}
+    # The thd and dr benches make the same search, because benches share no results.
+    searches = {"trim": trim, "thd": distortion, "dr": distortion}
     if len(sys.argv) != 2 or sys.argv[1] not in searches:
         sys.exit(f"usage: search.py {{{','.join(searches)}}}")
     try:

@@ -6,6 +6,7 @@ Vdd vdd 0 {vdd}
 * core wired with three transconductors
 * A copy for comparison with the model only: G1 takes vin against v1 and damps v1 itself,
 * G4 is left out and its tail outputs are tied to vdd, where they carry no current.
+* The capacitors must stay those of design/tarq_core.sp; tests/test_wiring.py compares them.
 .subckt tarq_core3 vdd vss vbp vin vsg v1 v2
 XG1 vdd vss vin v1 v1 s1p s1n tarq_gm
 XG3 vdd vss vsg v2 v1 s3p s3n tarq_gm
@@ -19,14 +20,14 @@ XC1e v1 vsg cap_cmim w=30u l=27.7u
 XC1f v1 vsg cap_cmim w=30u l=27.7u
 XC1g v1 vsg cap_cmim w=30u l=27.7u
 XC1h v1 vsg cap_cmim w=30u l=27.7u
-XC2a v2 vsg cap_cmim w=30u l=27.7u
-XC2b v2 vsg cap_cmim w=30u l=27.7u
-XC2c v2 vsg cap_cmim w=30u l=27.7u
-XC2d v2 vsg cap_cmim w=30u l=27.7u
-XC2e v2 vsg cap_cmim w=30u l=27.7u
-XC2f v2 vsg cap_cmim w=30u l=27.7u
-XC2g v2 vsg cap_cmim w=30u l=27.7u
-XC2h v2 vsg cap_cmim w=30u l=27.7u
+XC2a v2 vsg cap_cmim w=30u l=29.2u
+XC2b v2 vsg cap_cmim w=30u l=29.2u
+XC2c v2 vsg cap_cmim w=30u l=29.2u
+XC2d v2 vsg cap_cmim w=30u l=29.2u
+XC2e v2 vsg cap_cmim w=30u l=29.2u
+XC2f v2 vsg cap_cmim w=30u l=29.2u
+XC2g v2 vsg cap_cmim w=30u l=29.2u
+XC2h v2 vsg cap_cmim w=30u l=29.2u
 .ends tarq_core3
 
 * channel top level around the copy

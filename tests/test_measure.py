@@ -183,6 +183,21 @@ def test_search_finds_the_crossing():
     assert sweep[0][0] == pytest.approx(20)
 
 
+def test_search_needs_few_runs_on_a_power_law():
+    # five grid points up to the bracket, then one pair about the predicted crossing
+    amplitude, sweep = measure.amplitude_at_thd(lambda a: 0.01 * (a / 107) ** 2.4, 20, 300)
+    assert amplitude == pytest.approx(107, abs=0.5)
+    assert len(sweep) <= 7
+
+
+def test_search_reaches_the_resolution_off_a_power_law():
+    def bent(a):
+        return 0.01 * (a / 80) ** 2 if a < 80 else 0.01 * (a / 80) ** 6
+    amplitude, sweep = measure.amplitude_at_thd(bent, 20, 300)
+    assert amplitude == pytest.approx(80, abs=0.5)
+    assert len(sweep) <= 12
+
+
 def test_search_takes_the_first_crossing_of_a_hump():
     def hump(a):
         return 0.02 if 60 <= a <= 90 else 0.001 * a / 100

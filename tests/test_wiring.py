@@ -62,3 +62,41 @@ def test_an_empty_deck_fails():
 def test_a_missing_deck_fails():
     with pytest.raises(FileNotFoundError):
         instances((ROOT / "bench/no_such_deck.sp").read_text())
+
+
+def capacitors(text, subckt):
+    """The capacitor lines of one subcircuit, keyed by instance name."""
+    lines = text.splitlines()
+    start = [i for i, line in enumerate(lines) if line.lower().startswith(f".subckt {subckt} ")]
+    if len(start) != 1:
+        raise ValueError(f"no single .subckt {subckt}")
+    end = next(i for i in range(start[0], len(lines)) if lines[i].lower().startswith(".ends"))
+    found = {}
+    for line in lines[start[0] + 1:end]:
+        words = line.split("$")[0].split()
+        if words and "cap_cmim" in words:
+            found[words[0].upper()] = words[1:]
+    if not found:
+        raise ValueError(f"{subckt} has no capacitors")
+    return found
+
+
+def core_capacitors():
+    return capacitors((ROOT / "design/tarq_core.sp").read_text(), "tarq_core")
+
+
+def test_three_transconductor_copy_keeps_the_core_capacitors():
+    print("comparing the capacitors of bench/stress3.sp with design/tarq_core.sp")
+    copy = capacitors((ROOT / "bench/stress3.sp").read_text(), "tarq_core3")
+    assert copy == core_capacitors()
+
+
+def test_a_resized_capacitor_is_seen():
+    text = (ROOT / "bench/stress3.sp").read_text().replace("XC2a v2 vsg cap_cmim w=30u l=29.2u",
+                                                           "XC2a v2 vsg cap_cmim w=30u l=27.7u")
+    assert capacitors(text, "tarq_core3") != core_capacitors()
+
+
+def test_a_missing_subcircuit_fails():
+    with pytest.raises(ValueError):
+        capacitors((ROOT / "design/tarq_core.sp").read_text(), "tarq_core3")
