@@ -100,7 +100,7 @@ def distortion_search(tag):
         print(f"  {millivolts:8.3f} mV peak  THD {100 * distortion:7.4f} %")
         return distortion
 
-    print("THD sweep, then bisection")
+    print("THD sweep, then false position")
     amplitude, _ = measure.amplitude_at_thd(thd_at, 20.0, 300.0)
     return amplitude
 
