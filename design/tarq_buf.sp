@@ -5,11 +5,14 @@
 XM9 tail vbp vdd vdd sg13_lv_pmos w=32u l=10u ng=64 $ 64 fingers of the 0.5 um unit leg, 15 nA at code 8
 
 * split the tail across the input pair
-* The bulk is on vdd because the reverse body bias lowers the slope factor and gives
-* about 3 % more gm from the same current. Note that the gate-to-bulk capacitance then
-* loads v1 and lowers the untrimmed f0 by about 0.6 %.
-XM1 mirror inp tail vdd sg13_lv_pmos w=20u l=4u ng=4 $ 80 um2 for 1/f noise, W/L 5 keeps it in weak inversion
-XM2 out fb tail vdd sg13_lv_pmos w=20u l=4u ng=4
+* The pair has a well of its own on the tail. With the well on vdd, its gate-to-well
+* capacitance (about 144 fF) put more supply ripple into v1 than the whole core did.
+XM1 mirror inp tail tail sg13_lv_pmos w=20u l=4u ng=4 $ 80 um2 for 1/f noise, W/L 5 keeps it in weak inversion
+XM2 out fb tail tail sg13_lv_pmos w=20u l=4u ng=4
+
+* end the pair row with dummies on the tail
+XD1 tail tail tail tail sg13_lv_pmos w=10u l=4u ng=2
+XD2 tail tail tail tail sg13_lv_pmos w=10u l=4u ng=2
 
 * load the pair with a mirror
 * Each side is a self-cascode because a plain long lv NMOS gains over 20 % in

@@ -96,6 +96,15 @@ proc begin {cell} {
     load $cell
 }
 
+# keep the chip's metal fill off an area
+# This is NoMetFiller, which the kit's metal fillers obey on Metal1 to TopMetal2. The Activ
+# and GatPoly no-fill layers are left out, because Magic reads them back from the GDS as
+# obstruction types that replace the devices' diffusion and poly, and the extraction loses
+# the devices.
+proc nofill {x1 y1 x2 y2} {
+    rect fillblock $x1 $y1 $x2 $y2
+}
+
 # place a device or block cell by its origin
 proc place {child name x y} {
     load $::cell

@@ -13,6 +13,10 @@ set resistor [rhigh 0.5 250 11]
 
 begin tarq_buf
 
+# keep metal fill off the resistors and the pair
+nofill -1.0 -7.0 127.0 19.0
+nofill 64.0 37.0 126.0 48.5
+
 # draw the degeneration resistors
 # Both are turned the same way with their ends on the right, and each sits in its own guard
 # ring, so both see the same surroundings and need no dummy. The rings share their middle
@@ -87,10 +91,11 @@ hwire m3 5.39 $degen2 $ends
 stack $ends 5.39 m2 m3
 
 # place the input pair
-# Units run A B B A along the row, so the two devices share one centroid.
+# Units run A B B A along the row, so the two devices share one centroid, with a dummy
+# at each end. The pair sits in a well of its own, tied to the tail.
 puts "tarq_buf: drawing the pair"
 set pair_y 43.0
-set units {m1a 70.0 m2a 80.0 m2b 90.0 m1b 100.0}
+set units {d1 70.0 m1a 80.0 m2a 90.0 m2b 100.0 m1b 110.0 d2 120.0}
 foreach {name x} $units {
     place $pair $name $x $pair_y
 
@@ -99,10 +104,16 @@ foreach {name x} $units {
     vwire m1 $x [expr {$pair_y - 2.3}] [expr {$pair_y - 3.4}]
 
     # take the gates up and the drains down
-    # M1 units use Metal2 for inp and mirror, M2 units Metal3 for fb and out.
+    # M1 units use Metal2 for inp and mirror, M2 units Metal3 for fb and out. A dummy's
+    # drains drop to the tail bus and its gates rise to the well tap.
     set gate [expr {$pair_y + 2.8}]
     set drain [expr {$pair_y - 2.2}]
-    if {[string match m1* $name]} {
+    if {[string match d* $name]} {
+        vwire m1 $x [expr {$pair_y + 2.905}] [expr {$pair_y + 3.6}]
+        foreach side {-4.38 4.38} {
+            vwire m1 [expr {$x + $side}] $drain [expr {$pair_y - 3.4}]
+        }
+    } elseif {[string match m1* $name]} {
         stack $x $gate m1 m2
         vwire m2 $x $gate [expr {$pair_y + 4.0}]
         foreach side {-4.38 4.38} {
@@ -120,14 +131,20 @@ foreach {name x} $units {
 }
 
 # run the pair buses
-hwire m1 [expr {$pair_y - 3.4}] 62.0 100.0
-hwire m2 [expr {$pair_y - 4.2}] 65.62 104.38
-hwire m3 [expr {$pair_y - 5.0}] 75.62 130.0
-hwire m2 [expr {$pair_y + 4.0}] 70.0 130.0
-hwire m3 [expr {$pair_y + 4.8}] 80.0 130.0
+hwire m1 [expr {$pair_y - 3.4}] 62.0 124.38
+hwire m2 [expr {$pair_y - 4.2}] 75.62 114.38
+hwire m3 [expr {$pair_y - 5.0}] 83.31 130.0
+hwire m2 [expr {$pair_y + 4.0}] 80.0 130.0
+hwire m3 [expr {$pair_y + 4.8}] 90.0 130.0
+
+# tap the pair's well onto the tail
+ntap 65.4 124.5 [expr {$pair_y + 3.6}]
+hwire m1 [expr {$pair_y + 3.6}] 62.0 65.4 0.36
+stack 62.2 [expr {$pair_y + 3.6}] m1 m3
+rect nwell 64.8 39.8 125.2 47.1
 
 # take mirror and out down to the stacks
-vwire m2 65.62 [expr {$pair_y - 4.2}] [expr {$row + 3.0}]
+vwire m2 75.62 [expr {$pair_y - 4.2}] [expr {$row + 3.0}]
 set out_drain [expr {84.0 - 0.69}]
 stack $out_drain [expr {$row - 3.0}] m1 m3
 vwire m3 $out_drain [expr {$row - 3.0}] [expr {$pair_y - 5.0}]
@@ -141,9 +158,7 @@ foreach y $rows k {0 1 2 3} {
     leg_row $tail m9_$k $tail_x $y
 
     # tie the well and collect the drains
-    # The third tap strip runs on over the pair, so that the pair's part of the well is tapped too.
-    set tap_end [expr {$k == 2 ? 110.0 : $tail_x + 83.5}]
-    ntap [expr {$tail_x - 83.5}] $tap_end [expr {$y - 1.3}]
+    ntap [expr {$tail_x - 83.5}] [expr {$tail_x + 83.5}] [expr {$y - 1.3}]
     hwire m1 [expr {$y - 1.3}] -112.0 [expr {$tail_x - 83.5}]
     hwire m2 [expr {$y - 2.3}] [expr {$tail_x - 83.04}] 62.0
     stack 62.0 [expr {$y - 2.3}] m2 m3
@@ -153,8 +168,8 @@ vwire m1 -112.0 45.7 57.0
 vwire m3 62.0 [expr {$pair_y - 3.4}] 53.7
 stack 62.0 [expr {$pair_y - 3.4}] m1 m3
 
-# draw one well for the tail and the pair
-rect nwell -110.0 39.8 111.0 57.2
+# draw the tail's well
+rect nwell -110.0 45.2 59.0 57.2
 
 # label the ports in the order of the schematic and write the layout
 finish {
