@@ -1,16 +1,16 @@
 * TARQ transconductor
 
-.subckt tarq_gm vdd vss inp inn out sp sn
+.subckt tarq_gm well vss inp inn out sp sn
 
 * steer the tail currents
 * Two fingers of 2 um each, drawn A B B A with the diffusors.
-XM1 d1 inp sp vdd sg13_lv_pmos w=4u l=5u ng=2 $ 20 um2 for offset, W/L 0.8 keeps tail headroom at slow_cold
-XM2 out inn sn vdd sg13_lv_pmos w=4u l=5u ng=2 $ 20 um2 for offset, W/L 0.8 keeps tail headroom at slow_cold
+XM1 d1 inp sp well sg13_lv_pmos w=4u l=5u ng=2 $ 20 um2 for offset, W/L 0.8 keeps tail headroom at slow_cold
+XM2 out inn sn well sg13_lv_pmos w=4u l=5u ng=2 $ 20 um2 for offset, W/L 0.8 keeps tail headroom at slow_cold
 
 * degenerate the pair
 * The diffusors must stay at exactly half the W/L of M1 and share its well, because that ratio cancels the cubic term.
-XM3 sp inp sn vdd sg13_lv_pmos w=2u l=5u ng=1 $ half of M1
-XM4 sp inn sn vdd sg13_lv_pmos w=2u l=5u ng=1 $ half of M1
+XM3 sp inp sn well sg13_lv_pmos w=2u l=5u ng=1 $ half of M1
+XM4 sp inn sn well sg13_lv_pmos w=2u l=5u ng=1 $ half of M1
 
 * cascode the mirror
 * The stacks alone carried 4.7 % more current at the output (held at vsg) than at the diode (0.16 V),
