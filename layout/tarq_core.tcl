@@ -11,6 +11,8 @@ set mirror [device sg13_lv_nmos w 0.35 l 10 nf 1 guard 0 viasrc 0 viadrn 0]
 set cascode_diode [device sg13_lv_nmos w 0.35 l 1 nf 1 guard 0 viasrc 0 viadrn 0]
 set cascode_output [device sg13_lv_nmos w 0.35 l 3 nf 1 guard 0 viasrc 0 viadrn 0]
 set tail [device sg13_lv_pmos w 0.5 l 10 nf 1 m 3 guard 0 viagate 0]
+set finger [device sg13_lv_pmos w 0.5 l 10 nf 1 guard 0 viagate 0]
+set well_unit [device cap_cmim w 30 l 30]
 set units [dict create a [device cap_cmim w 30 l 27.7] b [device cap_cmim w 30 l 29.2]]
 
 begin tarq_core
@@ -53,7 +55,7 @@ proc transconductor {name x0 y0} {
         rect m3 [expr {$x0 + $x1}] [expr {$y - $half}] [expr {$x0 + $x2}] [expr {$y + $half}]
     }
 
-    # tie the well to vdd
+    # tap the pair well
     rect nwell [expr {$x0 - 21.5}] [expr {$y0 - 3.0}] [expr {$x0 + 21.5}] [expr {$y0 + 1.75}]
     ntap [expr {$x0 - 21.0}] [expr {$x0 + 20.5}] [expr {$y0 - 2.4}]
 
@@ -122,7 +124,7 @@ proc transconductor {name x0 y0} {
     stack [expr {$x0 - 9.0}] [expr {$y0 + 1.35}] m2 m4
     stack [expr {$x0 + 9.0}] [expr {$y0 - 1.35}] m2 m4
 
-    # tie the well tap to the vdd rail
+    # tie the well tap to the well rail
     foreach x {-15 0 15} {
         stack [expr {$x0 + $x}] [expr {$y0 - 2.4}] m1 m2
     }
@@ -181,8 +183,7 @@ foreach y $tap_y {
     rect m1 46.4 [expr {$y - 0.18}] 53.4 [expr {$y + 0.18}]
     stack 53.0 $y m1 m4
 }
-vwire m4 53.0 [lindex $tap_y 2] -2.4
-stack 53.0 -2.4 m2 m4
+vwire m4 53.0 [lindex $tap_y 2] -3.2
 
 set taps [dict create]
 foreach row $rows y $row_y r {0 1 2 3} {
@@ -252,6 +253,67 @@ foreach net $nets {
     vwire m4 $side $track [lindex [dict get $bus_y $net] 1]
     set track [expr {$track - 1.0}]
 }
+
+# draw the well filter
+# The source and the diode sit right of the tail array, above and below its middle tap strip, and
+# the rail at y = -2.4 that ties the transconductor wells now carries well instead of vdd.
+puts "tarq_core: drawing the well filter"
+set tap [lindex $tap_y 1]
+set filter_x 66.0
+set source_y [expr {$tap - 3.2}]
+set diode_y [expr {$tap + 3.2}]
+set well_x [expr {$filter_x - 5.19}]
+rect nwell 47.0 [expr {$source_y - 2.0}] 73.0 [expr {$diode_y + 2.0}]
+ntap 55.8 72.2 $tap
+rect m1 53.0 [expr {$tap - 0.18}] 56.0 [expr {$tap + 0.18}]
+place $finger well_source $filter_x $source_y
+place $finger well_diode $filter_x $diode_y
+
+# tie both sources to the tap strip
+foreach y [list $source_y $diode_y] {
+    vwire m2 [expr {$filter_x + 5.19}] $y $tap
+    stack [expr {$filter_x + 5.19}] $tap m1 m2
+}
+
+# join the drains and the diode gate
+vwire m2 $well_x $source_y [expr {$diode_y + 0.47}]
+stack [expr {$filter_x - 3.0}] [expr {$diode_y + 0.47}] m1 m2
+rect m2 [expr {$well_x - 0.2}] [expr {$diode_y - 0.2}] [expr {$filter_x - 2.8}] [expr {$diode_y + 0.67}]
+
+# take vbp under the tail array to the source gate
+stack -34.8 [expr {$tail_top - 36.0}] m2 m3
+hwire m3 [expr {$tail_top - 36.0}] -34.8 $filter_x
+vwire m3 $filter_x [expr {$tail_top - 36.0}] [expr {$source_y - 0.47}]
+stack $filter_x [expr {$source_y - 0.47}] m1 m3
+
+# run well up to the transconductor rail
+stack $well_x $diode_y m2 m3
+vwire m3 $well_x $diode_y -2.4
+stack $well_x -2.4 m2 m3
+
+# name the well net in the extraction
+box values [um [expr {$well_x - 0.1}]] [um -10.1] [um [expr {$well_x + 0.1}]] [um -9.9]
+label well c m3
+
+# place the well capacitors over the tail array
+# Their bottom plates share one Metal5 sheet on vss, which also screens the tails from the top plates.
+set well_cap_y [expr {$tail_top - 17.3}]
+foreach unit {a b c} x {-35.0 0.0 35.0} {
+    place $well_unit c_w$unit $x $well_cap_y
+}
+rect m5 -50.6 [expr {$well_cap_y - 15.6}] 50.6 [expr {$well_cap_y + 15.6}]
+rect m6 -49.8 [expr {$well_cap_y - 14.8}] 49.8 [expr {$well_cap_y + 14.8}]
+
+# join the top plates to well
+set via_y [expr {$well_cap_y + 9.0}]
+rect m6 49.0 [expr {$via_y - 1.5}] [expr {$well_x + 1.0}] [expr {$via_y + 1.5}]
+stack $well_x $via_y m3 m5
+rect m5 [expr {$well_x - 0.5}] [expr {$via_y - 0.5}] [expr {$well_x + 0.5}] [expr {$via_y + 0.5}]
+cut via5 [expr {$well_x - 0.31}] [expr {$via_y - 0.31}] [expr {$well_x + 0.31}] [expr {$via_y + 0.31}]
+
+# tie the bottom plates to vss
+rect m5 -46.0 [expr {$well_cap_y + 15.0}] -45.0 10.0
+stack -45.5 10.0 m3 m5
 
 # draw the capacitor array
 # C1 (a) and C2 (b) units interleave as a b b a / b a a b / b a a b / a b b a about one centre.
@@ -333,7 +395,7 @@ hwire m3 10.0 -100.0 95.0 0.5
 
 # label the ports in the order of the schematic and write the layout
 finish {
-    {vdd m2 -100.5 -2.4}
+    {vdd m4 53.0 -3.2}
     {vss m3 -99.5 10.0}
     {vbp m2 -34.8 -48.3}
     {vin m3 -104.5 11.0}
