@@ -6,7 +6,7 @@
 * It follows the supply during power-up, as a PTAT generator on the same supply would, and
 * arrives ptat_delay after time zero, which only the late-bias row sets. It reaches its full
 * value at 0.9 vdd, so that supply ripple about the nominal supply does not modulate it.
-.param ptat_delay=0 ptat_nominal=10n
+.param ptat_delay=0 ptat_nominal=11.46n
 Vptat iptat sink 0
 Bptat sink 0 I={ptat_nominal}*(temper+273.15)/300.15*min(1, max(0, v(vdd)/(0.9*{vdd})))*min(1, max(0, 1 + (time - {ptat_delay})/10u))
 

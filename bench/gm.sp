@@ -3,7 +3,7 @@ TARQ transconductor block
 
 * supply, PTAT reference and temperature probe
 Vdd vdd 0 {vdd}
-Bptat vbp 0 I=10n*(temper+273.15)/300.15
+Bptat vbp 0 I=11.46n*(temper+273.15)/300.15
 Bkelvin kelvin 0 V=temper+273.15
 
 * bias at code 8

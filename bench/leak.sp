@@ -5,7 +5,7 @@ TARQ trim leakage
 * apply supply and PTAT current
 Vdd vdd 0 {vdd}
 Vss vss 0 0
-Bptat vbp 0 I=10n*(temper+273.15)/300.15
+Bptat vbp 0 I=11.46n*(temper+273.15)/300.15
 
 * set the reference to code 8
 XB vdd vss vbp trim3 trim2 trim1 trim0 tarq_bias

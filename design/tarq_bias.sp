@@ -8,6 +8,8 @@
 * vss carries no device because the trim switches need no inverter.
 
 * tie fixed legs as diodes
+* Forty fixed legs put the nominal top step at 2.5 %. With 34, mismatch between the
+* trim groups lifted a step over 3 % in most samples of one array.
 XLF0 vdd vbp vbp tarq_trim_leg
 XLF1 vdd vbp vbp tarq_trim_leg
 XLF2 vdd vbp vbp tarq_trim_leg
@@ -42,6 +44,12 @@ XLF30 vdd vbp vbp tarq_trim_leg
 XLF31 vdd vbp vbp tarq_trim_leg
 XLF32 vdd vbp vbp tarq_trim_leg
 XLF33 vdd vbp vbp tarq_trim_leg
+XLF34 vdd vbp vbp tarq_trim_leg
+XLF35 vdd vbp vbp tarq_trim_leg
+XLF36 vdd vbp vbp tarq_trim_leg
+XLF37 vdd vbp vbp tarq_trim_leg
+XLF38 vdd vbp vbp tarq_trim_leg
+XLF39 vdd vbp vbp tarq_trim_leg
 
 * Each group is switched in its drains, not its gates. A leg with its gate at vdd still
 * leaks a few percent of its on current at ff and 70 C, where vbp is only 0.13 V below vdd.

@@ -41,21 +41,25 @@ finish {
 begin tarq_bias
 
 # lay out the leg array
-# The 49 active legs fill a 7 by 7 grid inside a ring of dummies. Every trim group is point-symmetric
-# about the grid centre, so each group and the 34 fixed legs share one centroid.
+# The 55 active legs fill an 11 by 5 grid inside a ring of dummies. Every trim group is
+# symmetric about both axes of the grid, so each group and the 40 fixed legs share one centroid.
 set pattern {
-    {F F F F F F F}
-    {F 3 F 3 F 3 F}
-    {F F 2 1 2 F F}
-    {F 3 F 0 F 3 F}
-    {F F 2 1 2 F F}
-    {F 3 F 3 F 3 F}
-    {F F F F F F F}
+    {F F F F F}
+    {3 F F F 3}
+    {F F 2 F F}
+    {F 3 F 3 F}
+    {F F 1 F F}
+    {F 2 0 2 F}
+    {F F 1 F F}
+    {F 3 F 3 F}
+    {F F 2 F F}
+    {3 F F F 3}
+    {F F F F F}
 }
 set pitch_x 11.6
 set pitch_y 5.4
-set columns 9
-set rows 9
+set columns [expr {[llength [lindex $pattern 0]] + 2}]
+set rows [expr {[llength $pattern] + 2}]
 
 # build the placement list
 # Each entry is the instance name, its drain net, and its column and row with the dummy ring counted.
@@ -79,7 +83,10 @@ for {set r 0} {$r < $rows} {incr r} {
     }
 }
 
-# print the centroids
+# check the centroids against the array centre
+set centre_x [expr {($columns - 1) * $pitch_x / 2.0}]
+set centre_y [expr {-($rows - 1) * $pitch_y / 2.0}]
+puts [format "tarq_bias: array centre x %.3f um, y %.3f um" $centre_x $centre_y]
 foreach net {vbp legs0 legs1 legs2 legs3} {
     set count 0
     set sum_x 0.0
@@ -91,8 +98,13 @@ foreach net {vbp legs0 legs1 legs2 legs3} {
         set sum_x [expr {$sum_x + $c * $pitch_x}]
         set sum_y [expr {$sum_y - $r * $pitch_y}]
     }
-    puts [format "tarq_bias: %-5s %2d legs, centroid x %.3f um, y %.3f um" \
-        $net $count [expr {$sum_x / $count}] [expr {$sum_y / $count}]]
+    set offset_x [expr {round(($sum_x / $count - $centre_x) * 1000.0) / 1000.0}]
+    set offset_y [expr {round(($sum_y / $count - $centre_y) * 1000.0) / 1000.0}]
+    puts [format "tarq_bias: %-5s %2d legs, centroid x %.3f um, y %.3f um, off centre by %.3f um, %.3f um" \
+        $net $count [expr {$sum_x / $count}] [expr {$sum_y / $count}] $offset_x $offset_y]
+    if {$offset_x != 0.0 || $offset_y != 0.0} {
+        error "tarq_bias: the centroid of $net is off the array centre"
+    }
 }
 
 # place the legs
@@ -120,9 +132,11 @@ foreach entry $placements {
 
 # set the spine columns
 # Every drain net has its own Metal4 spine right of the array, and vdd a Metal1 spine beyond them.
-set spine [dict create vbp 100.0 legs3 101.0 legs2 102.0 legs1 103.0 legs0 104.0]
+set edge [expr {($columns - 1) * $pitch_x}]
+set spine [dict create vbp [expr {$edge + 7.2}] legs3 [expr {$edge + 8.2}] legs2 [expr {$edge + 9.2}] \
+    legs1 [expr {$edge + 10.2}] legs0 [expr {$edge + 11.2}]]
 set slot [dict create vbp 0 legs0 1 legs1 2 legs2 3 legs3 4]
-set vdd_x 105.5
+set vdd_x [expr {$edge + 12.7}]
 set reach [dict create]
 
 # join the tap strips to the vdd spine
@@ -133,10 +147,19 @@ for {set r 0} {$r < $rows} {incr r} {
 
 # join the gates of each active row to vbp
 # The gate line runs in Metal1 across the active legs and leaves over the right dummy in Metal3.
+# It spans only the active legs of its row, so that a dummy may also end a row inside the ring.
 for {set r 1} {$r < $rows - 1} {incr r} {
     set y [expr {-$r * $pitch_y}]
-    set last [expr {($columns - 2) * $pitch_x}]
-    rect m1 [expr {$pitch_x - 4.94}] [expr {$y + 0.27}] [expr {$last + 4.94}] [expr {$y + 0.48}]
+    set active {}
+    foreach entry $placements {
+        lassign $entry name drain c row
+        if {$row == $r && $drain ne "vdd"} {
+            lappend active $c
+        }
+    }
+    set first [expr {[tcl::mathfunc::min {*}$active] * $pitch_x}]
+    set last [expr {[tcl::mathfunc::max {*}$active] * $pitch_x}]
+    rect m1 [expr {$first - 4.94}] [expr {$y + 0.27}] [expr {$last + 4.94}] [expr {$y + 0.48}]
     stack $last [expr {$y + 0.375}] m2 m3
     hwire m3 [expr {$y + 0.375}] $last [dict get $spine vbp]
     stack [dict get $spine vbp] [expr {$y + 0.375}] m3 m4
@@ -168,7 +191,7 @@ dict for {key xs} $tracks {
 # place the trim switches
 # Drains and sources cross the spines in Metal5, so they never meet the Metal3 tracks. Each switch
 # sits level with the gap above a channel, and its source drops into the gap below, clear of the spine pads.
-set switch_x 110.0
+set switch_x [expr {$edge + 17.2}]
 set switch_ports {}
 foreach bit {3 2 1 0} r {1 3 5 7} {
     set y [expr {-$r * $pitch_y - 0.8}]
