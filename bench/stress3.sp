@@ -8,10 +8,15 @@ Vdd vdd 0 {vdd}
 * G4 is left out and its tail outputs are tied to vdd, where they carry no current.
 * The capacitors must stay those of design/tarq_core.sp; tests/test_wiring.py compares them.
 .subckt tarq_core3 vdd vss vbp vin vsg v1 v2
-XG1 vdd vss vin v1 v1 s1p s1n tarq_gm
-XG3 vdd vss vsg v2 v1 s3p s3n tarq_gm
-XG2 vdd vss v1 vsg v2 s2p s2n tarq_gm
+XG1 well vss vin v1 v1 s1p s1n tarq_gm
+XG3 well vss vsg v2 v1 s3p s3n tarq_gm
+XG2 well vss v1 vsg v2 s2p s2n tarq_gm
 XTAILS vdd vbp s1p s1n s2p s2n s3p s3n vdd vdd tarq_tails
+XMW well vbp vdd vdd sg13_lv_pmos w=0.5u l=10u ng=1
+XMD well well vdd vdd sg13_lv_pmos w=0.5u l=10u ng=1
+XCWa well vss cap_cmim w=30u l=30u
+XCWb well vss cap_cmim w=30u l=30u
+XCWc well vss cap_cmim w=30u l=30u
 XC1a v1 vsg cap_cmim w=30u l=27.7u
 XC1b v1 vsg cap_cmim w=30u l=27.7u
 XC1c v1 vsg cap_cmim w=30u l=27.7u
