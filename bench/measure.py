@@ -325,12 +325,16 @@ def integrate_psd(frequency, density, f_low, f_high):
         if d0 <= 0 or d1 <= 0:
             slope_total = 0.5 * (d0 + d1) * (b - a)
         else:
-            exponent = math.log(d1 / d0) / math.log(frequency[k + 1] / frequency[k])
-            scale = d0 / frequency[k] ** exponent
+            # integrate on frequencies relative to the interval's start
+            # A device whose density is round-off gives exponents in the thousands, and
+            # absolute frequencies raised to them overflow.
+            start = frequency[k]
+            exponent = math.log(d1 / d0) / math.log(frequency[k + 1] / start)
             if abs(exponent + 1) < 1e-9:
-                slope_total = scale * math.log(b / a)
+                slope_total = d0 * start * math.log(b / a)
             else:
-                slope_total = scale * (b ** (exponent + 1) - a ** (exponent + 1)) / (exponent + 1)
+                slope_total = d0 * start * ((b / start) ** (exponent + 1) - (a / start) ** (exponent + 1)) \
+                    / (exponent + 1)
         total += slope_total
     return math.sqrt(total)
 

@@ -3,6 +3,7 @@
 import math
 import pathlib
 import sys
+import warnings
 
 import numpy as np
 import pytest
@@ -259,6 +260,17 @@ def test_integrate_white_and_flicker():
     assert white == pytest.approx(math.sqrt(9900e-12), rel=1e-9)
     flicker = measure.integrate_psd(frequency, 1e-10 / frequency, 100, 10e3)
     assert flicker == pytest.approx(math.sqrt(1e-10 * math.log(100)), rel=1e-6)
+
+
+def test_integrate_a_steep_round_off_density():
+    # a density that rises 2000-fold in power law over one point, as round-off noise does
+    frequency = np.array([100.0, 101.0])
+    density = np.array([1e-30, 1e-30 * 1.01 ** 2000])
+    expected = 1e-30 * 100 * (1.01 ** 2001 - 1) / 2001
+    with warnings.catch_warnings():
+        warnings.simplefilter("error")
+        total = measure.integrate_psd(frequency, density, 100, 101)
+    assert total == pytest.approx(math.sqrt(expected), rel=1e-9)
 
 
 def test_integrate_refuses_bad_input():
