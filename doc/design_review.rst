@@ -11,7 +11,8 @@ the same way (T1). The first cut on transistors was then reviewed with runs at
 the corners and crossings, mismatch samples and power-up sequences (V1 to V8),
 and the stiff signal ground that V1 called for was reviewed before it was
 built (G1 to G5). The drawn core, the model and the datasheet were reviewed
-with runs on the extracted core (E1 to E11).
+with runs on the extracted core (E1 to E11), and the drawn periphery with runs
+on every block extracted (F1 to F8).
 
 .. list-table::
    :header-rows: 1
@@ -323,3 +324,79 @@ with runs on the extracted core (E1 to E11).
        70.1 nA at tt. The idle bench prints the current of each block, and the
        datasheet gives the split at each corner. The divider is unchanged.
      - Row supply_current and the idle bench's split.
+   * - F1
+     - The signal-ground level leaves its +-1 % over 30 mismatch samples at
+       tt (-1.011 % to +0.787 % extracted), because the follower's mirror
+       devices are 4.4 um2 each.
+     - major
+     - The mirror is four 1 um by 10 um devices in series a side (40 um2),
+       the two sides interleaved between end dummies, and the sink is one
+       unit at the mirror's current density.
+     - Row vsg_level of signoff/tarq_vsg.toml over 30 samples at each corner,
+       and the stability rows at codes 0, 8 and 15.
+   * - F2
+     - The largest trim step passes 3 % in 17 of 30 samples when one drawn
+       array is stepped through its codes, and the step bench compared
+       different arrays in each sample.
+     - moderate
+     - 40 fixed legs in a full 11 by 5 array with every group's centroid on
+       the centre, and the bench's PTAT current raised to 11.46 nA so that
+       every mirrored current stays as it was. The step bench steps one
+       array through all 16 codes.
+     - Row trim_step of signoff/tarq_bias.toml over 30 samples at each
+       corner, and the trim bench.
+   * - F3
+     - The main job took half an hour on every core, ran 90 mismatch decks
+       of the stability bench, repeated the 1 % THD search for the dynamic
+       range and printed nothing while it ran.
+     - moderate
+     - ``make tt`` runs each bench once at tt with no samples and passes
+       JOBS to signoff. The thd bench prints the dynamic range from its own
+       search, found by false position in about seven runs instead of
+       thirteen. The README names the command that writes the results table
+       and the curves and gives the time of each target.
+     - ``make tt``, timed in the README, and the search tests in
+       tests/test_measure.py.
+   * - F4
+     - Superseded figures stood in the documents with no revision.
+     - minor
+     - The figures that this work changed name the sign-off run that made
+       them. The rest are regenerated with the drawn channel.
+     - The sign-off run named in the README.
+   * - F5
+     - The three-transconductor copy kept C2 at 10.0 pF after the core's C2
+       grew by 5 %.
+     - minor
+     - The copy takes the core's capacitors, its pair wells and the well
+       filter, and ``make model-stress`` runs the record at every corner.
+     - tests/test_wiring.py compares the copy's capacitors with the core's,
+       and the record in doc/model_records.rst.
+   * - F6
+     - The periphery's matched rows had no end dummies, the signal-ground
+       pair's well was off centre and no fill exclusion was drawn.
+     - note
+     - The signal ground has end dummies on its pair, mirror and tail rows,
+       a centred pair well and NoMetFiller over the whole block. The output
+       follower's pair has end dummies in a well of its own and NoMetFiller
+       over the pair and the resistors. Its tail rows still end without
+       dummies, and no Activ or GatPoly no-fill layer is drawn, because Magic
+       reads those layers back from the GDS as obstructions that remove the
+       devices from the extraction.
+     - Each block's own configuration (drc and lvs).
+   * - F7
+     - The divider's two full-size end dummies took about 11,300 um2.
+     - note
+     - The end dummies are four fingers each.
+     - signoff/tarq_vsg.toml (drc, lvs and the area it prints).
+   * - F8
+     - 10 mV of supply ripple at 1 kHz reaches the output with 8 dB of
+       rejection from a quietly referred source, because vsg is an
+       unfiltered divider of vdd.
+     - moderate
+     - 73 pF of MIM on the divider's tap, drawn over the divider. The
+       remaining path was the gate-to-well capacitance of PMOS gates whose
+       well sat on vdd. The core's pair wells now sit on a copy of vdd
+       filtered by one tail finger and 4 pF, and the output follower's pair
+       has its well on its tail.
+     - Rows supply_rejection and supply_rejection_quiet at every corner, and
+       the function and late-bias rows.
