@@ -32,7 +32,7 @@ Block diagram
                    |   G2(+v1, -vsg)  --> v2             |              |
                    |   C1 from v1 to vsg, C2 from v2 to vsg             |
                    +---------^-----------------------------^------------+
-    iptat o----[tarq_bias: 34 fixed legs, 4 trim groups]   [tarq_vsg: rhigh at 0.4 vdd, two-stage follower]--o vsg
+    iptat o----[tarq_bias: 40 fixed legs, 4 trim groups]   [tarq_vsg: rhigh at 0.4 vdd, two-stage follower]--o vsg
     trim3..0 o--'
 
 .. list-table::
@@ -50,13 +50,16 @@ Block diagram
      - the eight split tails in one point-symmetric PMOS array with dummies
        (G2 and G3 two units a side, G1 and G4 one)
    * - tarq_bias
-     - PMOS reference for the PTAT current: 34 fixed legs and four binary trim
-       groups of unit legs (tarq_trim_leg), each group switched in its drains
-       by a thick-oxide PMOS (tarq_trim_switch)
+     - PMOS reference for the PTAT current: 40 fixed legs and four binary trim
+       groups of unit legs (tarq_trim_leg) in one 11 by 5 array with every
+       group's centroid on its centre, each group switched in its drains by a
+       thick-oxide PMOS (tarq_trim_switch)
    * - tarq_vsg
-     - rhigh divider at 0.4 vdd and a two-stage Miller follower that holds vsg
+     - rhigh divider at 0.4 vdd with 73 pF of MIM on its tap, and a two-stage
+       Miller follower that holds vsg
    * - tarq_buf
-     - follower OTA that drives vout into the 1 pF next stage
+     - follower OTA that drives vout into the 1 pF next stage, its input pair
+       in a well of its own on the tail
 
 Each transconductor gives Iout = Ib sinh(x) / (2 + cosh(x)) with x = κ Vd / UT,
 so G = κ Ib / 3UT. The diffusors cancel the cubic term and need no DC drop. All
@@ -89,7 +92,7 @@ Pins
      - signal ground at 0.4 vdd, the reference of vin and vout
    * - iptat
      - input
-     - bias node, sink 10 nA · T / 300.15 K from it to vss
+     - bias node, sink 11.46 nA · T / 300.15 K from it to vss
    * - trim3 to trim0
      - input
      - centre-frequency code at static CMOS levels, 1000 (8) untrimmed
@@ -131,7 +134,7 @@ Operating conditions
      -
      - pF
 
-The PTAT current is 10 nA · T / 300.15 K, which the figures above give at
+The PTAT current is 11.46 nA · T / 300.15 K, which the figures above give at
 0 °C, 27 °C and 70 °C. Every figure in this datasheet was simulated with that
 current drawn by an ideal source in the testbench.
 
@@ -199,6 +202,42 @@ stage's reference input. vsg has no load capacitor, and its phase margin (row
 vsg_stability, at least 79 degrees at codes 0, 8 and 15 at every corner) was
 shown with the channel's own load only.
 
+Supply ripple reaches vsg only through the divider's tap, which 73 pF of MIM
+filters with a corner near 100 Hz. The core's pair wells sit on a copy of vdd
+that one tail finger and 4 pF filter, and the output follower's pair has its
+well on its own tail, because a gate over a well on vdd couples supply ripple
+into v1 and v2 through its gate-to-well capacitance. The supply bench puts
+10 mV on vdd with no tone and reads the ripple at vout against vsg:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - 100 Hz
+     - 1 kHz
+     - 10 kHz
+     - Row at 1 kHz
+   * - on vsg
+     - 57.8
+     - 45.1
+     - 38.3
+     - supply_rejection, at least 30 dB
+   * - on a quiet 0.4 vdd
+     - 35.1
+     - 23.4
+     - 39.4
+     - supply_rejection_quiet, at least 20 dB
+
+Each entry is the worst rejection in dB over tt, slow_cold and fast_hot in the
+sign-off run of the revision named in the README, with every block extracted.
+Before the tap filter and the wells, the rejection at 1 kHz was 32 dB to 34 dB
+with the source on vsg and 7.6 dB to 8.8 dB from a quiet source.
+
+The filtered tap slows power-up. Its time constant is about 2.4 ms at
+slow_cold, so vsg reaches its final level within 0.01 % about 24 ms after the
+supply ramp, while the filter already passes a tone within 1.5 dB in the
+function rows' window from 20 ms to 30 ms.
+
 Supply current
 --------------
 
@@ -243,20 +282,23 @@ Trimming one part
 -----------------
 
 A set trim bit removes its group of reference legs, so a higher code gives
-more current and a higher f0. Code 8 is the untrimmed centre (957 Hz at tt).
-The span runs from about -16 % (code 0) to +20 % (code 15) about code 8, in
-monotonic steps of 2.0 % to 3.0 %, and one code scales every current together,
+more current and a higher f0, which goes as 1 / (55 - code). Code 8 is the
+untrimmed centre (957 Hz at tt). The span runs from about -14 % (code 0) to
++17 % (code 15) about code 8, in monotonic steps of 1.8 % to 2.5 %, and one
+code scales every current together,
 so Q and the peak gain do not move with the code. To trim one part:
 
 1. Hold the part at 27 °C and 1.2 V with its PTAT current applied.
 2. Measure f0 at code 8 with a small tone sweep read against vsg.
-3. Step the code towards 1 kHz, one code per 2.0 % to 3.0 % of error, and
+3. Step the code towards 1 kHz, one code per 1.8 % to 2.5 % of error, and
    measure again.
 4. Keep the code whose f0 lies nearest 1 kHz, and hold it on the trim pins
    over supply and temperature.
 
 The trim bench does exactly this for each process corner's nominal device and
-gives codes 10 (tt), 13 (slow_cold) and 5 (fast_hot). The held centre stays
+gives codes 10 (tt), 14 (slow_cold) and 4 (fast_hot) (sign-off run of the
+revision named in the README). With 34 fixed legs and 10 nA the codes were 10,
+13 and 5, and the span -16 % to +20 % in steps of 2.1 % to 2.8 %. The held centre stays
 within the specification's 5 % over supply and temperature (row f0_trimmed).
 Each off switch leaks under 1.2 % of an LSB leg at 70 °C (row trim_leakage).
 
@@ -264,7 +306,7 @@ PTAT bias input
 ---------------
 
 iptat is the common gate of every current source in the channel. The PTAT
-generator of the chip sinks 10 nA · T / 300.15 K from it. Because G = κ Ib / 3UT,
+generator of the chip sinks 11.46 nA · T / 300.15 K from it. Because G = κ Ib / 3UT,
 a current proportional to absolute temperature holds G, and so f0, nearly
 constant over temperature. TARQ has no start-up circuit of its own: it is
 biased once the PTAT current flows. The channel leaves its unbiased state
@@ -399,10 +441,11 @@ was made, and the design notes give each with its run.
        vsg follow the input, which a bench referred to vsg did not show. Its
        first stage runs at half the second stage's current with 1.2 pF of
        Miller capacitance, so it stays stable at every trim code.
-   * - Four-bit binary trim on pins, 34 fixed reference legs
+   * - Four-bit binary trim on pins, 40 fixed reference legs
      - cap_cmim moves ±10 % over its corners. The trim covers it in steps of
-       at most 3.0 %, and 34 fixed legs put code 8 within one step of 1 kHz
-       at tt once the cascodes had lowered G by 4.4 %.
+       at most 2.5 % nominal. 34 fixed legs gave 2.94 %, which mismatch took
+       over 3 % in 17 of 30 samples, so the array grew to 40 fixed legs and
+       the PTAT current to 11.46 nA, which keeps every mirrored current.
    * - PTAT bias from the chip's generator
      - A current proportional to absolute temperature holds G, and so f0,
        flat over 0 °C to 70 °C.

@@ -2,7 +2,8 @@ Design notes
 ============
 
 Each entry is a design failure met while the channel was built, with its cause
-and the fix. Every figure is from a schematic simulation at the corner named.
+and the fix. Each figure holds at the corner named and comes from a schematic
+simulation unless the entry says that the blocks were extracted.
 Figures marked (block) come from block testbenches that were run while the
 block was designed and are not kept in the project. The others come from the
 project's benches (bench/), run through ``signoff sim`` or ``make signoff``.
@@ -710,3 +711,104 @@ the nulling resistor leaves sits nearest 0 dB. The two slow-passive crossings
 trim to code 13, two codes from the top, because the larger C2 lowered the
 untrimmed centre by about 3 %. The function rows there read -1.0 dB untrimmed.
 
+Trim step over mismatch
+-----------------------
+
+With 34 fixed legs the top trim step was 2.94 % nominal, and a step bench that
+swept one drawn array through its 16 codes in each sample put 17 of 30
+samples at tt over 3 % (worst 3.236 %, extracted). The largest spread is on
+the steps that swap groups, code 7 to 8 (eight legs against seven) with a
+sigma of 0.2 % to 0.3 %. On the schematic, 38 fixed legs still left one of
+200 samples over 3 %. The array now holds 40 fixed legs and the four groups in
+a full 11 by 5 grid inside the dummy ring, every group symmetric about both
+axes, and the bench's PTAT current rose from 10 nA to 11.46 nA (10 nA times
+47/41), which keeps the current of every mirror at code 8 within 0.03 %. The
+worst step over 30 samples is now 2.77 % at tt and 2.84 % at slow_cold
+(``signoff run signoff/tarq_bias.toml``, extracted).
+
+Supply ripple through the wells
+-------------------------------
+
+With 73 pF on the divider's tap, vsg carried only 0.4 mV of 10 mV of supply
+ripple at 1 kHz, but the output still read 25 dB of rejection with the source
+on vsg (schematic, tt). Holding each node in turn at an ideal quiet vsg showed
+that the ripple enters capacitively, through the gate-to-well capacitance of
+PMOS gates whose well sat on vdd: about 54 fF for each core gate node and
+144 fF for the output follower's input, which carried more than half of the
+total into v1. The tails' output conductance, the offset currents and the
+drain junctions added almost nothing. The follower's pair now has a well of
+its own on its tail. The core's pairs and diffusors keep one well a
+transconductor, but on a copy of vdd filtered by one tail finger (about
+100 MOhm near zero drop) and 4 pF of MIM. Together they raise the rejection at
+1 kHz to over 42 dB with the source on vsg and over 23 dB from a quiet source
+at every corner (extracted).
+
+Pair wells that lag the supply
+------------------------------
+
+The filtered well's tail finger charges 4 pF at about 0.24 nA, and before the
+PTAT current arrives vbp is not yet set. After a supply ramp the well lagged
+vdd by about 1 V, the pair sources forward-biased it by up to 0.54 V, and at
+slow_cold it still lagged 109 mV at 20 ms, inside the function rows' window
+(extracted). A diode-connected tail finger from vdd to the well now lifts it
+to within a threshold of vdd during the ramp. It passes at most 4 pA at rest,
+so it does not spoil the filter, and the well settles by 10 ms at every corner
+with under 0.17 V of forward bias in the first 50 us.
+
+Operating points that fall back to a transient
+----------------------------------------------
+
+With only the output follower's pair moved into a well on its tail, the
+stability bench found no operating point at fast_hot at codes 0 and 8, and
+ngspice fell back to a transient operating point, which the post script
+refuses. Nodesets on v1 and v2 at 0.4 vdd made it converge, a nodeset on the
+follower's tail did not. The held run of the trim bench at fast_hot showed the
+same fault at a single code, and which code failed moved with the PTAT current
+in its fourth digit, already with 34 fixed legs. On the tree with the
+filtered core wells, the follower's well and the 40-leg bias, both benches
+converge at every corner and code without further nodesets (extracted). The
+cause was not traced, so a mismatch sample or a crossing that finds no
+operating point should be read as this fault first.
+
+Fill marks that remove devices
+------------------------------
+
+The Activ and GatPoly no-fill layers (1/23 and 5/23) drawn over the follower's
+pair and resistors made LVS find no rhigh and split the PMOS devices, because
+Magic reads those layers back from the GDS as obstruction types on the active
+and poly planes, which replace the devices' own layers in the flat
+extraction. The blocks now draw NoMetFiller (160/0) alone, which the kit's
+metal and top-metal fillers obey. Activ and GatPoly fill keep the kit filler's
+own spacing from devices.
+
+Noise shares that overflowed
+----------------------------
+
+The output follower's end dummies have every terminal on the tail, and
+ngspice gives such a device a noise density at round-off level. The power-law
+integration of the noise shares raised absolute frequencies to exponents in
+the thousands and overflowed, so the block's share printed as nan and the
+warnings reached the bench's log as unparsed figures. Each interval is now
+integrated on frequencies relative to its start, which cannot overflow for
+finite densities, and a test holds a density that rises 2000-fold in power
+law over one point.
+
+
+Signal-ground level over mismatch
+---------------------------------
+
+Over 30 samples at tt the extracted signal ground left its +-1 % (-1.011 % to
++0.787 %), because the follower's mirror devices were 4.4 um2 each and their
+threshold spread reached the input almost unreduced in weak inversion. Each
+side is now four 1 um by 10 um devices in series (40 um2) under its
+self-cascode, the two sides interleaved between end dummies, and the sink is
+one unit at the mirror's current density. The row vsg_level now holds over 30
+samples at every corner (``signoff run signoff/tarq_vsg.toml``, extracted).
+
+A signal-ground level read before the tap settled
+-------------------------------------------------
+
+With 73 pF on the divider's tap, the tap's time constant is about 2.4 ms at
+slow_cold, and the level bench's average from 8 ms to 10 ms after the supply
+ramp would have read the tap still charging. The bench now runs 26 ms and
+averages the last 2 ms, when the tap is within 0.01 % of its final value.

@@ -301,8 +301,9 @@ on every block extracted (F1 to F8).
      - The three-transconductor stress record breaks the 1 dB limit at
        slow_cold and fast_hot, while the records quote tt only.
      - minor
-     - Not yet, with E7.
-     - Not covered yet.
+     - ``make model-stress`` runs the record on the model and on transistors
+       at every corner, and the model records quote each.
+     - The stress records of revision 8a24af1 in doc/model_records.rst.
    * - E9
      - The crossings table and several quoted figures were stale.
      - minor

@@ -135,10 +135,9 @@ row reads them.
 With four transconductors the 1 kHz component falls while the blocker is on,
 at every amplitude and over the whole 2 s record. With three, it rises above
 the tone's own level: by 0.64 dB at the specification's 400 mV, by 4.1 dB at
-700 mV and by 5.1 dB at 1 V, which misses the specification's 1 dB. Note that
-the three-transconductor channel meets the stress row at 400 mV with only
-0.36 dB to spare, so the specification's input alone does not tell the two
-apart by much.
+700 mV and by 5.1 dB at 1 V, which misses the specification's 1 dB. At tt the
+three-transconductor channel meets the stress row at 400 mV with only 0.36 dB
+to spare, and at slow_cold and fast_hot it misses it (table below).
 
 The same ``make model-stress`` ran one transistor check of that comparison,
 ``signoff sim bench/records.toml stress3 --corner tt``, on a copy of the core
@@ -148,6 +147,38 @@ cycles from the model. The stress bench on the extracted four-transconductor
 core at tt reads -5.95 dB and 1.8 cycles (``signoff sim signoff/tarq.toml
 stress --corner tt`` on revision 631bd15), against -5.87 dB and 1.8 cycles from
 the model.
+
+``make model-stress`` now fits the model and runs the specification's stress
+input at each corner, and runs the three-transconductor copy on transistors
+there too. The copy takes the core's capacitors (C2 was left at 10.0 pF in
+the earlier runs) and its filtered pair wells. On revision 8a24af1, with the
+drawn blocks extracted and the copy on its schematic:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Four, model (dB, cycles)
+     - Three, model (dB, cycles)
+     - Three, transistors (dB, cycles)
+   * - tt
+     - -5.62, 1.7
+     - +0.61, 2.3
+     - +0.59, 2.4
+   * - slow_cold
+     - -4.85, 1.5
+     - +2.69, 1.5
+     - +2.74, 2.1
+   * - fast_hot
+     - -5.34, 1.7
+     - +1.89, 2.3
+     - +2.00, 1.7
+
+The three-transconductor channel meets the stress row only at tt. At
+slow_cold and fast_hot it rises 1.9 dB to 2.7 dB, over the specification's
+1 dB, on the model and on transistors alike, while the four-transconductor
+channel falls by at least 4.8 dB at every corner. The 2 s records of the same
+runs read the same rises within 0.05 dB.
 
 THD records
 -----------

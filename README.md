@@ -17,7 +17,7 @@ diffusors at half its W/L, which cancels the cubic term of its characteristic.
                  |   G2(+v1, -vsg)  --> v2             |              |
                  |   C1 from v1 to vsg, C2 from v2 to vsg             |
                  +---------^-----------------------------^------------+
-  iptat o----[tarq_bias: 34 fixed legs, 4 trim groups]   [tarq_vsg: rhigh at 0.4 vdd, two-stage follower]--o vsg
+  iptat o----[tarq_bias: 40 fixed legs, 4 trim groups]   [tarq_vsg: rhigh at 0.4 vdd, two-stage follower]--o vsg
   trim3..0 o--'
 ```
 
@@ -25,7 +25,11 @@ C s v1 = G1 vin - G4 v1 - G3 v2 and C s v2 = G2 v1, with every voltage against
 vsg. With G2 = G3 = G and G1 = G4 = G/2 this gives f0 = G / 2πC, Q = G / G4 = 2
 and a peak gain of G1 / G4 = 1. The next stage must read vout against vsg, and
 vsg is held stiff at audio frequencies, so a source referred to a quiet 0.4 vdd
-sees the same filter as one referred to vsg.
+sees the same filter as one referred to vsg. The divider's tap is filtered by
+73 pF of MIM, the core's pair wells sit on a filtered copy of vdd and the
+output follower's pair has its well on its own tail, so supply ripple at 1 kHz
+reaches vout at least 30 dB down with the source on vsg and 20 dB down from a
+quiet source (rows supply_rejection and supply_rejection_quiet).
 
 Every block is drawn in Magic from the kit's device generators, one script a
 block in layout/: the filter core (four transconductors, the tail array and
@@ -48,7 +52,7 @@ in [doc/model_records.rst](doc/model_records.rst).
 
 ## Results
 
-The table below comes from the sign-off run of revision 93313ea in a clean
+The table below comes from the sign-off run of revision 8a24af1 in a clean
 clone (`.ci/run`), printed by `python3 bench/results.py signoff/tarq.toml
 build/signoff/tarq`. The tt column holds the nominal figure, or the range of the
 20 fixed-seed mismatch samples where a row has them, or the figures at codes
@@ -63,48 +67,63 @@ schematic".
 
 | Row | Limit | tt | Worst | Where | Status | Source |
 |---|---|---|---|---|---|---|
-| f0_trimmed (Hz) | at least 950, at most 1050 | 1005.8 | 987.06 | slow_cold | met | extracted |
-| q | at least 1.7, at most 2.3 | 1.9214 to 2.1221 (20 samples) | 2.1304 | slow_cold sample 12 | met | extracted |
-| peak_gain (dB) | at least -1.5, at most 1.5 | 0.16118 | 0.16118 | tt | met | extracted |
-| noise (uV rms) | at most 200 | 118.64 | 131.46 | fast_hot | met | extracted |
-| thd_amplitude (mV peak) | at least 20 | 107.11 | 98.067 | slow_cold | met | extracted |
-| stress_rise (dB) | at most 1 | -5.6323 | -4.8142 | slow_cold | met | extracted |
+| f0_trimmed (Hz) | at least 950, at most 1050 | 1006.9 | 993.08 | fast_hot | met | extracted |
+| q | at least 1.7, at most 2.3 | 1.8858 to 2.0854 (20 samples) | 1.8688 | slow_cold sample 13 | met | extracted |
+| peak_gain (dB) | at least -1.5, at most 1.5 | 0.15567 | 0.15567 | tt | met | extracted |
+| noise (uV rms) | at most 200 | 119.36 | 132.38 | fast_hot | met | extracted |
+| thd_amplitude (mV peak) | at least 20 | 106.77 | 97.629 | slow_cold | met | extracted |
+| stress_rise (dB) | at most 1 | -5.6831 | -4.8905 | slow_cold | met | extracted |
 | stress_recovery (cycles) | at most 5 | 1.7 | 1.7 | tt | met | extracted |
-| supply_current (nA) | at most 100 | 70.057 | 70.057 | tt | met | extracted |
-| trim_leakage | at most 0.1 | 0.00462656 | 0.01132 | fast_hot temp=70 | met | extracted |
-| function_typical (dB) | at least -1.5, at most 1.5 | 0.025149 | 0.025149 | tt | met | extracted |
-| function (dB) | at least -3, at most 3 | 0.025149 | -1.0562 | slow_cold | met | extracted |
-| vsg_stability (deg) | at least 60 | 89.578 / 95.28 / 101.54 | 79.035 | fast_hot code=0 | met | extracted |
-| buffer_stability (deg) | at least 60 | 86.263 / 85.699 / 85.24 | 85.232 | fast_hot code=15 | met | extracted |
-| model_agreement (%) | at least -3, at most 3 | -0.18034 | -0.57606 | fast_hot | met on the schematic | model against extracted but tarq_gm, tarq_tails |
-| noise_stretch (uV rms), stretch | at most 120 | 118.64 | 118.64 | tt | met (stretch) | extracted |
-| dynamic_range (dB), stretch | at least 40 | 56.263 | 56.263 | tt | met (stretch) | extracted |
-| ground_q | at least 1.7, at most 2.3 | 1.9416 to 2.1486 (20 samples) | 2.1577 | slow_cold sample 12 | met | extracted |
-| ground_peak_gain (dB) | at least -1.5, at most 1.5 | 0.23505 | 0.23505 | tt | met | extracted |
-| vsg_stability_mismatch (deg) | at least 60 |  | 96.026 | slow_cold code=15 sample 21 | met | extracted |
-| function_late_bias (dB) | at least -1.5, at most 1.5 | 0.025077 | 0.025077 | tt ptat_delay=1m | met | extracted |
+| supply_current (nA) | at most 100 | 70.0618 | 70.062 | tt | met | extracted |
+| trim_leakage | at most 0.1 | 0.00460467 | 0.011283 | fast_hot temp=70 | met | extracted |
+| function_typical (dB) | at least -1.5, at most 1.5 | 0.062186 | 0.062186 | tt | met | extracted |
+| function (dB) | at least -3, at most 3 | 0.062186 | -0.94921 | slow_cold | met | extracted |
+| vsg_stability (deg) | at least 60 | 86.456 / 90.769 / 95.022 | 73.529 | fast_hot code=0 | met | extracted |
+| buffer_stability (deg) | at least 60 | 80.26 / 79.806 / 79.448 | 79.448 | tt code=15 | met | extracted |
+| model_agreement (%) | at least -3, at most 3 | -0.20341 | -0.47492 | fast_hot | met on the schematic | model against extracted but tarq_gm, tarq_tails |
+| noise_stretch (uV rms), stretch | at most 120 | 119.36 | 119.36 | tt | met (stretch) | extracted |
+| dynamic_range (dB), stretch | at least 40 | 56.177 | 56.177 | tt | met (stretch) | extracted |
+| ground_q | at least 1.7, at most 2.3 | 1.9077 to 2.1132 (20 samples) | 2.1132 | tt sample 19 | met | extracted |
+| ground_peak_gain (dB) | at least -1.5, at most 1.5 | 0.23934 | 0.23934 | tt | met | extracted |
+| vsg_stability_mismatch (deg) | at least 60 |  | 95.888 | slow_cold code=15 sample 19 | met | extracted |
+| supply_rejection (dB) | at least 30 | 45.0599 | 45.06 | tt | met | extracted |
+| supply_rejection_quiet (dB) | at least 20 | 26.8695 | 23.418 | fast_hot | met | extracted |
+| function_late_bias (dB) | at least -1.5, at most 1.5 | 0.062174 | 0.062174 | tt ptat_delay=1m | met | extracted |
 
 The same run spreads f0, Q, the peak gain and the output offset (vout against
 vsg at the operating point, in mV) over the 20 mismatch samples of the ac bench
 at each corner as below (printed by the same script from each sample's run
 folder). f0 is untrimmed at code 8 here.
 
-| Corner | f0_hz | q | peak_gain_db | offset_mv |
+| Corner |f0_hz | q | peak_gain_db | offset_mv |
 |---|---|---|---|---|
-| fast_hot | 1054 to 1091 (sigma 12.2) | 1.943 to 2.096 (sigma 0.0514) | -0.4076 to 0.6909 (sigma 0.272) | -4.595 to 1.971 (sigma 1.73) |
-| slow_cold | 853.6 to 893.5 (sigma 12.4) | 1.901 to 2.13 (sigma 0.0697) | -0.6196 to 0.925 (sigma 0.377) | -4.391 to 1.782 (sigma 1.69) |
-| tt | 941.9 to 982.6 (sigma 12.6) | 1.921 to 2.122 (sigma 0.0623) | -0.4862 to 0.8598 (sigma 0.334) | -4.332 to 1.859 (sigma 1.69) |
+| fast_hot | 1057 to 1099 (sigma 11.4) | 1.907 to 2.069 (sigma 0.0524) | -0.4474 to 0.5666 (sigma 0.266) | -3.559 to 3.651 (sigma 2.3) |
+| slow_cold | 854.9 to 901 (sigma 12) | 1.869 to 2.082 (sigma 0.0707) | -0.5625 to 0.7422 (sigma 0.353) | -2.602 to 5.083 (sigma 2.43) |
+| tt | 945.6 to 989.6 (sigma 12) | 1.886 to 2.085 (sigma 0.0643) | -0.5033 to 0.7011 (sigma 0.321) | -2.867 to 4.533 (sigma 2.35) |
 
 Each drawn block passes its own configuration in the same run, with zero DRC
 errors, an LVS match and one row on the block alone at tt, slow_cold and
-fast_hot:
+fast_hot. trim_step and vsg_level also hold over 30 mismatch samples at each
+corner, with one drawn array stepped through all 16 codes in each sample:
 
 | Block | Configuration | Area (um2) | Wiring (fF) | Row | tt | Worst |
 |---|---|---|---|---|---|---|
-| tarq_core | signoff/tarq_core.toml | 39,659 | 1,002 | core_q: quality factor on v1 | 1.987 | 1.982 (slow_cold) |
-| tarq_bias | signoff/tarq_bias.toml | 5,615 | 294 | trim_step: largest trim step (%) | 2.942 | 2.944 (slow_cold) |
-| tarq_vsg | signoff/tarq_vsg.toml | 51,610 | 4,034 | vsg_level: vsg against 0.4 vdd (%) | -0.001333 | -0.1621 (fast_hot) |
-| tarq_buf | signoff/tarq_buf.toml | 16,309 | 872 | buf_gain: follower gain at 1 kHz (dB) | -0.004334 | -0.007502 (fast_hot) |
+| tarq_core | signoff/tarq_core.toml | 39,669 | 1,115 | core_q: quality factor on v1 | 1.973 | 1.968 (slow_cold) |
+| tarq_bias | signoff/tarq_bias.toml | 6,603 | 310 | trim_step: largest trim step (%) | 2.444 to 2.770 (30 samples) | 2.839 (slow_cold sample 6) |
+| tarq_vsg | signoff/tarq_vsg.toml | 54,913 | 3,611 | vsg_level: vsg against 0.4 vdd (%) | -0.334 to +0.386 (30 samples) | +0.418 (slow_cold sample 27) |
+| tarq_buf | signoff/tarq_buf.toml | 16,468 | 871 | buf_gain: follower gain at 1 kHz (dB) | -0.0044 | -0.0072 (fast_hot) |
+
+The bias holds 40 fixed legs instead of 34, with the PTAT current raised from
+10 nA to 11.46 nA so that every mirrored current stays as it was. f0 now goes
+as 1 / (55 - code): the span about code 8 is -14 % to +17 % (it was -16 % to
++20 %), the steps are 1.8 % to 2.5 % (2.1 % to 2.8 %), and the trim chooses
+codes 10, 14 and 4 at tt, slow_cold and fast_hot (10, 13 and 5 before). Other
+figures that moved against the run of revision 93313ea: the output offset's
+sigma rose from 1.7 mV to 2.4 mV and the signal-ground follower's lowest
+margin fell from 79.0 to 73.5 degrees (fast_hot, code 0), both after the
+signal-ground and output-follower changes; the noise at tt rose from 118.6 uV
+to 119.4 uV, because the output follower's pair lost the reverse body bias of
+a well on vdd.
 
 A negative stress rise means that the 1 kHz output component falls while the
 105 Hz burst saturates G1, so the filter stays damped under an input far beyond
@@ -114,7 +133,11 @@ and temperature. The rows ground_q, ground_peak_gain, vsg_stability_mismatch
 and function_late_bias are the project's own: the first two hang the source on
 a quiet 0.4 vdd, the third reads the signal-ground follower's margin over 30
 mismatch samples at slow_cold and codes 0, 8 and 15, and the last powers the
-channel up with the PTAT current arriving 1 ms after the supply.
+channel up with the PTAT current arriving 1 ms after the supply. The rows
+supply_rejection and supply_rejection_quiet, also the project's own, put
+10 mV at 1 kHz on vdd with no tone and read vout against vsg, with the source
+on vsg and on a quiet 0.4 vdd. The bench prints the same figures at 100 Hz
+and 10 kHz.
 
 model_agreement compares the centre of the real-number model, fitted at the
 corner from block runs, with the transistors' at code 8. Every configuration
@@ -131,7 +154,7 @@ specification that are not built yet, would be listed in
 | vin | input | signal centred on vsg, from a 10 kΩ source |
 | vout | output | buffered output, read against vsg, 1 pF load |
 | vsg | output | signal ground at 0.4 vdd |
-| iptat | input | bias node, the bench draws I_PTAT = 10 nA · T / 300.15 K from it to vss |
+| iptat | input | bias node, the bench draws I_PTAT = 11.46 nA · T / 300.15 K from it to vss |
 | trim3 to trim0 | input | centre-frequency code at static CMOS levels, 1000 (8) untrimmed; a set bit raises f0 |
 
 ## Getting started
@@ -150,17 +173,41 @@ Pass the tests of the measurement code:
     make test
 
 Both commands install the Python packages they need first, and `make tt`
-draws every block into build/layout before it simulates. The whole sign-off over
-every corner, with the planted faults, is `make signoff`, and `.ci/run` runs the
-tests and the sign-off as CI does. `make crossings` runs the shortest bench of
-each block at four crossings of the supply, temperature and passive ranges
-(outside CI), and `make picture` redraws doc/tarq_core.png from the layout.
-`make mismatch` spreads f0, Q and the peak gain of the ac and ground benches
-over 200 mismatch samples at tt and slow_cold (outside CI).
-`make model-stress` and `make model-thd` fit the model at tt and run its long
-stress and distortion records (outside CI). `python3 doc/curves.py` draws the
-datasheet's curves from a sign-off run in build/signoff/tarq and from those
-records (`--curves response,noise` draws only the two that need no records).
+draws every block into build/layout before it simulates. `make tt` runs every
+bench once at tt with no mismatch samples, the channel's benches and then each
+drawn block's own, and prints each run's figures as the run ends (in a
+terminal). The thd bench prints the dynamic range from its own search, so the
+dr bench, which repeats that search for the locked dynamic-range row, is left
+out. Set the simulators that run at once with JOBS (default 2), for example
+`make tt JOBS=8`.
+
+The whole sign-off over every corner, with the mismatch samples and the
+planted faults, is `make signoff`, and `.ci/run` runs the tests and the
+sign-off as CI does, on every core. Only `make signoff` writes
+build/signoff/tarq, from which `python3 bench/results.py signoff/tarq.toml
+build/signoff/tarq` prints the results table and `python3 doc/curves.py` draws
+the datasheet's curves (`--curves response,noise` draws only the two that
+need no model records).
+
+| Command | Time on this machine (8 cores) |
+|---|---|
+| `make test` | 39 s |
+| `make tt` (JOBS=2) | 19 min 20 s |
+| `.ci/run` (tests and `make signoff` with JOBS=8) | 40 min 0 s |
+
+These three were timed at revision 8a24af1 while they ran at the same time on
+the machine with each other and with two more simulators, so each would be
+shorter alone. The spec check of the channel's configuration took 28 min of
+the CI run, over the 30 minutes that CI aims at once the rest is added.
+
+`make crossings` runs the shortest bench of each block at four crossings of the
+supply, temperature and passive ranges (outside CI), and `make picture`
+redraws doc/tarq_core.png from the layout. `make mismatch` spreads f0, Q and
+the peak gain of the ac and ground benches over 200 mismatch samples at tt and
+slow_cold (outside CI). `make model-stress` fits the model at tt, slow_cold
+and fast_hot and runs its long stress records there, with the
+three-transconductor transistor run at each corner, and `make model-thd` runs
+the distortion records at tt (outside CI).
 
 ## Repository
 
