@@ -773,13 +773,14 @@ operating point should be read as this fault first.
 Fill marks that remove devices
 ------------------------------
 
-The Activ and GatPoly no-fill layers (1/23 and 5/23) drawn over the follower's
-pair and resistors made LVS find no rhigh and split the PMOS devices, because
-Magic reads those layers back from the GDS as obstruction types on the active
-and poly planes, which replace the devices' own layers in the flat
-extraction. The blocks now draw NoMetFiller (160/0) alone, which the kit's
-metal and top-metal fillers obey. Activ and GatPoly fill keep the kit filler's
-own spacing from devices.
+Painting the Activ, GatPoly, TopMetal1 and TopMetal2 obstruction types of
+Magic (the no-fill layers X/23) together with NoMetFiller over the output
+follower's pair and resistors made LVS find no rhigh and split the PMOS
+devices. With NoMetFiller alone, drc and lvs passed. Which of the obstruction
+types removed the devices was not isolated. The signal ground paints the
+Activ and GatPoly marks over its divider, nulling resistor, pair and mirror
+before any tap, and passes drc and lvs. The output follower draws NoMetFiller
+alone, which the kit's metal and top-metal fillers obey.
 
 Noise shares that overflowed
 ----------------------------

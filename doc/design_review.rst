@@ -380,9 +380,10 @@ on every block extracted (F1 to F8).
        a centred pair well and NoMetFiller over the whole block. The output
        follower's pair has end dummies in a well of its own and NoMetFiller
        over the pair and the resistors. Its tail rows still end without
-       dummies, and no Activ or GatPoly no-fill layer is drawn, because Magic
-       reads those layers back from the GDS as obstructions that remove the
-       devices from the extraction.
+       dummies, and it draws no Activ or GatPoly no-fill marks, because a
+       first try with them and the top-metal marks lost its devices in LVS;
+       the signal ground draws them over its divider, resistor, pair and
+       mirror.
      - Each block's own configuration (drc and lvs).
    * - F7
      - The divider's two full-size end dummies took about 11,300 um2.

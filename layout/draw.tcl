@@ -97,10 +97,9 @@ proc begin {cell} {
 }
 
 # keep the chip's metal fill off an area
-# This is NoMetFiller, which the kit's metal fillers obey on Metal1 to TopMetal2. The Activ
-# and GatPoly no-fill layers are left out, because Magic reads them back from the GDS as
-# obstruction types that replace the devices' diffusion and poly, and the extraction loses
-# the devices.
+# This is NoMetFiller, which the kit's metal fillers obey on Metal1 to TopMetal2. Painting
+# the Activ, GatPoly and top-metal obstruction types with it over the output follower's
+# devices lost those devices in LVS, so a script that wants them paints them itself.
 proc nofill {x1 y1 x2 y2} {
     rect fillblock $x1 $y1 $x2 $y2
 }
