@@ -41,10 +41,11 @@ crossings: layout
 
 # fit the model at each corner and carry the long records on it, outside CI
 RECORD_CORNERS := tt slow_cold fast_hot
+record_list := $(subst $(eval) ,$(comma),$(RECORD_CORNERS))
 MODEL_RUNS := build/signoff/tarq.sim.model/spec/model
 
 model-params: layout
-	signoff sim signoff/tarq.toml model --corner $(subst $(eval) ,$(comma),$(RECORD_CORNERS)) -j $(JOBS)
+	signoff sim signoff/tarq.toml model --corner $(record_list) -j $(JOBS)
 
 model-stress: model-params
 	mkdir -p build/model
@@ -52,7 +53,7 @@ model-stress: model-params
 		echo "== model at $$corner"; \
 		$(PYTHON) model/records.py stress $(MODEL_RUNS)/$$corner/params.txt || exit 1; \
 	done | tee build/model/stress.log
-	signoff sim bench/records.toml stress3 --corner $(subst $(eval) ,$(comma),$(RECORD_CORNERS)) --samples 0 -j $(JOBS) | tee -a build/model/stress.log
+	signoff sim bench/records.toml stress3 --corner $(record_list) --samples 0 -j $(JOBS) | tee -a build/model/stress.log
 
 model-thd: model-params
 	mkdir -p build/model

@@ -202,9 +202,9 @@ def amplitude_at_thd(thd_of, low, high, target=0.01, resolution=0.5, steps=6):
 
     A coarse sweep from low to high finds the first bracket, which false
     position on log THD against log amplitude then narrows to the resolution.
-    Returns (amplitude, sweep),
-    where sweep lists every (amplitude, thd) evaluated. An amplitude of high
-    with nothing over the target means the crossing lies above the range.
+    Returns (amplitude, sweep), where sweep lists every (amplitude, thd)
+    evaluated. An amplitude of high with nothing over the target means the
+    crossing lies above the range.
     """
     if not 0 < low < high:
         raise MeasurementError("bad search range")
