@@ -68,10 +68,11 @@ lock:
 	signoff lock
 
 # draw every block into build/layout, one Magic script a block
-# The bias script also writes its trim leg and switch cells. The marks step adds
-# the resistor implants that Magic leaves out of the GDS.
+# Cells come before the blocks that place them. The bias script also writes its trim leg and
+# switch cells. The marks step adds the resistor implants that Magic leaves out of the GDS.
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-LAYOUTS := $(filter-out layout/draw.tcl,$(wildcard layout/tarq*.tcl))
+LAYOUT_ORDER := tarq_gm tarq_tails tarq_core tarq_bias tarq_vsg tarq_buf tarq
+LAYOUTS := $(foreach cell,$(LAYOUT_ORDER),$(wildcard layout/$(cell).tcl))
 
 layout:
 	mkdir -p build/layout
