@@ -54,4 +54,7 @@ XC2f v2 vsg cap_cmim w=30u l=29.2u
 XC2g v2 vsg cap_cmim w=30u l=29.2u
 XC2h v2 vsg cap_cmim w=30u l=29.2u
 
+* protect the gates on vsg
+XDA vss vsg dantenna w=0.78u l=0.78u $ where the parent joins vsg, n+ in the substrate stays reverse-biased
+
 .ends tarq_core

@@ -14,6 +14,11 @@ set tail [device sg13_lv_pmos w 0.5 l 10 nf 1 m 3 guard 0 viagate 0]
 set finger [device sg13_lv_pmos w 0.5 l 10 nf 1 guard 0 viagate 0]
 set well_unit [device cap_cmim w 30 l 30]
 set units [dict create a [device cap_cmim w 30 l 27.7] b [device cap_cmim w 30 l 29.2]]
+set dummy_columns [dict create a [device cap_cmim w 6 l 27.7] b [device cap_cmim w 6 l 29.2]]
+set dummy_row [device cap_cmim w 30 l 6]
+set dummy_split [device cap_cmim w 11 l 6]
+set dummy_corner [device cap_cmim w 6 l 6]
+set diode [device dantenna w 0.78 l 0.78]
 
 begin tarq_core
 
@@ -320,7 +325,7 @@ stack -45.5 10.0 m3 m5
 # Bottom plates share one Metal5 sheet on vsg. The corner and centre top plates of C1 meet through
 # TopMetal2 at the four inner crossings, and the edge pairs of C2 form a TopMetal1 ring through the same crossings.
 puts "tarq_core: drawing the capacitor array"
-set cap_y 85.0
+set cap_y 99.0
 set cap_pitch_x 35.0
 set cap_pitch_y 32.7
 set pattern {{a b b a} {b a a b} {b a a b} {a b b a}}
@@ -331,7 +336,55 @@ foreach line $pattern r {0 1 2 3} {
         place [dict get $units $kind] c_$kind$r$c $x $y
     }
 }
-rect m5 -68.1 [expr {$cap_y - 63.5}] 68.1 [expr {$cap_y + 63.5}]
+rect m5 -82.0 [expr {$cap_y - 78.2}] 82.0 [expr {$cap_y + 78.2}]
+
+# ring the array with dummy units
+# The ring is 6 um deep at the array's 5 um spacing, so every edge unit sees a MIM edge on all sides.
+# Below the columns that carry the v1 and v2 strips the dummy is split in two around the strip.
+set strips {-52.5 17.5}
+foreach side {-1 1} {
+    place $dummy_corner c_dummy_corner_l$side -75.5 [expr {$cap_y + $side * 71.65}]
+    place $dummy_corner c_dummy_corner_r$side 75.5 [expr {$cap_y + $side * 71.65}]
+    foreach r {0 1 2 3} {
+        set kind [lindex $pattern $r 0]
+        set y [expr {$cap_y + (1.5 - $r) * $cap_pitch_y}]
+        place [dict get $dummy_columns $kind] c_dummy_column_r$r$side [expr {$side * 75.5}] $y
+    }
+    foreach c {0 1 2 3} {
+        set x [expr {($c - 1.5) * $cap_pitch_x}]
+        set y [expr {$cap_y + $side * 71.65}]
+        if {$side < 0 && [lsearch $strips $x] >= 0} {
+            place $dummy_split c_dummy_row_c${c}a [expr {$x - 9.5}] $y
+            place $dummy_split c_dummy_row_c${c}b [expr {$x + 9.5}] $y
+        } else {
+            place $dummy_row c_dummy_row_c$c$side $x $y
+        }
+    }
+}
+
+# tie the dummy top plates to vsg
+# A TopMetal1 band runs round the outer edge of the ring and drops to the vsg sheet outside the MIM.
+# The band breaks where the v1 and v2 strips leave the array.
+rect m6 -81.0 [expr {$cap_y + 72.65}] 81.0 [expr {$cap_y + 77.15}]
+rect m6 -81.0 [expr {$cap_y - 77.15}] -56.5 [expr {$cap_y - 72.65}]
+rect m6 -48.5 [expr {$cap_y - 77.15}] 13.5 [expr {$cap_y - 72.65}]
+rect m6 21.5 [expr {$cap_y - 77.15}] 81.0 [expr {$cap_y - 72.65}]
+foreach side {-1 1} {
+    rect m6 [expr {$side * 76.5}] [expr {$cap_y - 77.15}] [expr {$side * 81.0}] [expr {$cap_y + 77.15}]
+}
+foreach side {-1 1} {
+    for {set k -7} {$k <= 7} {incr k} {
+        set y [expr {$cap_y + $k * 10.0}]
+        cut via5 [expr {$side * 79.7 - 0.31}] [expr {$y - 0.31}] [expr {$side * 79.7 + 0.31}] [expr {$y + 0.31}]
+    }
+    foreach x {-70.0 -35.0 0.0 35.0 70.0} {
+        set y [expr {$cap_y + $side * 75.9}]
+        if {$side < 0 && ($x == -35.0 || $x == 0.0)} {
+            set x [expr {$x - 5.0}]
+        }
+        cut via5 [expr {$x - 0.31}] [expr {$y - 0.31}] [expr {$x + 0.31}] [expr {$y + 0.31}]
+    }
+}
 
 # join the centre block and the edge pairs
 set plate_x 14.8
@@ -368,14 +421,30 @@ foreach {column row sx sy} {1 1 1 1   3 1 -1 1   1 3 -1 1   3 3 1 1} {
 }
 
 # take v1, v2 and vsg down to their trunks below the array
+# The two strips are alike and leave through the split dummies below their columns.
 set bottom [expr {$cap_y - 1.5 * $cap_pitch_y - $plate_y}]
 rect m6 -54.0 [expr {$bottom + 1.0}] -51.0 12.0
-rect m6 18.5 [expr {$bottom + 1.0}] 21.5 16.0
+rect m6 16.0 [expr {$bottom + 1.0}] 19.0 16.0
 cut via5 -52.81 12.69 -52.19 13.31
-cut via5 19.69 16.69 20.31 17.31
+cut via5 17.19 16.69 17.81 17.31
 rect m5 -101.0 12.5 65.0 13.5
-rect m5 18.0 16.5 51.0 17.5
-rect m5 -90.0 20.5 90.0 [expr {$cap_y - 63.5}]
+rect m5 16.0 16.5 51.0 17.5
+rect m5 -90.0 20.5 90.0 21.5
+
+# balance the strips to vsg
+# C2's plates meet through TopMetal1 beside its units while C1's corners meet through TopMetal2,
+# so v2 had 9 fF more to vsg than v1 in the extraction. A v1 plate over a vsg patch left of the
+# array makes the two equal.
+set stub [dict create left -100.0 right -86.0 bottom 24.0 top 35.0]
+dict with stub {
+    rect m5 [expr {$left - 1.0}] [expr {$bottom - 1.0}] -81.0 [expr {$top + 1.0}]
+    rect m6 $left $bottom $right $top
+    rect m6 [expr {$left + 6.0}] 12.0 [expr {$left + 9.0}] $bottom
+    cut via5 [expr {$left + 7.19}] 12.69 [expr {$left + 7.81}] 13.31
+}
+
+# keep metal fill off the array
+nofill -82.0 [expr {$cap_y - 78.2}] 82.0 [expr {$cap_y + 78.2}]
 
 # drop the transconductor terminals onto their trunks
 set trunk [dict create v1 13.0 v2 17.0 vsg 21.0]
@@ -392,6 +461,29 @@ vwire m4 $x $y 11.0
 stack $x 11.0 m3 m4
 hwire m3 11.0 -105.0 $x
 hwire m3 10.0 -100.0 95.0 0.5
+
+# protect the pair gates on vsg
+# vsg carries far more Metal5 than gate area, so a parent that routes it far before reaching a
+# diffusion could break the antenna rule. The diode sits where the parent joins vsg.
+place $diode vsg_diode 86.0 25.0
+stack 86.0 25.0 m1 m5
+vwire m5 86.0 21.0 25.0 0.6
+
+# ring the core with a substrate guard
+puts "tarq_core: drawing the guard ring"
+set guard [dict create left -107.0 right 97.0 bottom -50.5 top [expr {$cap_y + 80.0}]]
+dict with guard {
+    ptap $left $right $bottom
+    ptap $left $right $top
+    rect psd [expr {$left - 0.25}] $bottom [expr {$left + 0.25}] $top
+    rect m1 [expr {$left - 0.18}] $bottom [expr {$left + 0.18}] $top
+    cut psc [expr {$left - 0.08}] [expr {$bottom + 0.3}] [expr {$left + 0.08}] [expr {$top - 0.3}]
+    rect psd [expr {$right - 0.25}] $bottom [expr {$right + 0.25}] $top
+    rect m1 [expr {$right - 0.18}] $bottom [expr {$right + 0.18}] $top
+    cut psc [expr {$right - 0.08}] [expr {$bottom + 0.3}] [expr {$right + 0.08}] [expr {$top - 0.3}]
+    hwire m3 10.0 $left -100.0 0.5
+    stack $left 10.0 m1 m3
+}
 
 # label the ports in the order of the schematic and write the layout
 finish {
