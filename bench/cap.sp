@@ -1,4 +1,5 @@
 TARQ node capacitances
+* The channel of design/tarq.sp with vsg held by a source in place of the signal ground. tests/test_wiring.py compares the rest with it.
 .include $ROOT/bench/fixture.sp
 .param code=8
 Vdd vdd 0 {vdd}

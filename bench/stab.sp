@@ -1,4 +1,5 @@
 TARQ follower loop gains
+* The channel of design/tarq.sp with both follower loops opened at fb. tests/test_wiring.py compares the rest with it.
 .include $ROOT/bench/fixture.sp
 .param code=8
 Vdd vdd 0 {vdd}

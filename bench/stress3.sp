@@ -1,4 +1,5 @@
 TARQ stress input, three-transconductor wiring
+* The channel of design/tarq.sp with the core swapped for a copy that drops G4. tests/test_wiring.py compares the rest with it.
 .include $ROOT/bench/fixture.sp
 .param code=8
 Vdd vdd 0 {vdd}
