@@ -10,7 +10,7 @@ Bkelvin kelvin 0 V=temper+273.15
 XBIAS vdd 0 vbp vdd 0 0 0 tarq_bias
 
 * tail units, one a side for the small size and two a side for the large size
-XTAILS vdd vbp tail_small_p tail_small_n tail_large_p tail_large_n vdd vdd vdd vdd tarq_tails
+XTAILS vdd vbp tail_small_p tail_small_n tail_large_p tail_large_n tail_se_large_p tail_se_large_n tail_se_small_p tail_se_small_n tarq_tails
 Vsmall_p tail_small_p sp_small 0
 Vsmall_n tail_small_n sn_small 0
 Vlarge_p tail_large_p sp_large 0
@@ -31,6 +31,19 @@ Vlarge out_large held 0
 XSMALL vdd 0 inp inn out_small sp_small sn_small tarq_gm
 XLARGE vdd 0 inp inn out_large sp_large sn_large tarq_gm
 
+* driven from one input, as in the filter
+* In the filter every transconductor has one input on vsg, so the input common mode moves
+* with half the signal. These copies take the other two tails of the array.
+Einse inp_se vsg vd 0 1
+Vse_small_p tail_se_small_p sp_se_small 0
+Vse_small_n tail_se_small_n sn_se_small 0
+Vse_large_p tail_se_large_p sp_se_large 0
+Vse_large_n tail_se_large_n sn_se_large 0
+Vse_small out_se_small held 0
+Vse_large out_se_large held 0
+XSMALL_SE vdd 0 inp_se vsg out_se_small sp_se_small sn_se_small tarq_gm
+XLARGE_SE vdd 0 inp_se vsg out_se_large sp_se_large sn_se_large tarq_gm
+
 .control
 set wr_singlescale
 set wr_vecnames
@@ -42,7 +55,9 @@ let i_large = i(vlarge)
 let ib_small = i(vsmall_p) + i(vsmall_n)
 let ib_large = i(vlarge_p) + i(vlarge_n)
 let kelvin = v(kelvin)
-wrdata gm_dc.txt i_small i_large ib_small ib_large kelvin
+let i_se_small = i(vse_small)
+let i_se_large = i(vse_large)
+wrdata gm_dc.txt i_small i_large ib_small ib_large kelvin i_se_small i_se_large
 
 * sweep the held output
 dc vlevel -20m 20m 2m

@@ -105,6 +105,28 @@ def distortion_search(tag):
     return amplitude
 
 
+def nodes():
+    """Harmonics at the input, v1, v2, vout and vsg for three tones at the centre."""
+    f0, _, _ = centre("nodes_ac", 8)
+    print(f"filter centre {f0:.2f} Hz from AC; harmonics in % of each node's fundamental")
+    columns = ["in", "y1", "y2", "y", "ground"]
+    names = {"in": "vin", "y1": "v1", "y2": "v2", "y": "vout", "ground": "vsg"}
+    for millivolts in (20, 34, 59):
+        folder = simulate("nodes.sp", f"nodes_{millivolts:03d}mV", {"amp": f"{millivolts}m", "freq": f"{f0:.4f}"})
+        table = measure.read_table(folder / "nodes.txt", columns)
+        print(f"tone of {millivolts} mV peak")
+        for column in columns:
+            time, value = measure.resample(table["scale"], table[column], 1 / f0 / 200)
+            last = time >= time[-1] - 10 / f0 + 1 / f0 / 400
+            amplitudes = measure.fit_tones(time[last], value[last], [f0 * k for k in range(1, 10)])
+            total = measure.thd(time[last], value[last], f0)
+            print(f"  {names[column]:5s} fundamental {1e3 * amplitudes[0]:9.4f} mV  THD {100 * total:8.4f} %  "
+                  f"H2 {100 * amplitudes[1] / amplitudes[0]:8.4f} %  H3 {100 * amplitudes[2] / amplitudes[0]:8.4f} %",
+                  flush=True)
+            if column in ("y1", "y"):
+                post.show(f"thd_{names[column]}_{millivolts}mv_pct", 100 * total)
+
+
 def distortion():
     """The 1% THD amplitude, and the dynamic range that it gives with the input-referred noise."""
     amplitude = distortion_search("thd")
@@ -116,7 +138,7 @@ def distortion():
 
 if __name__ == "__main__":
     # The thd and dr benches make the same search, because benches share no results.
-    searches = {"trim": trim, "thd": distortion, "dr": distortion}
+    searches = {"trim": trim, "thd": distortion, "dr": distortion, "nodes": nodes}
     if len(sys.argv) != 2 or sys.argv[1] not in searches:
         sys.exit(f"usage: search.py {{{','.join(searches)}}}")
     try:

@@ -22,7 +22,7 @@ def block_parameters():
 
     # fit both transconductor sizes
     folder = search.simulate("gm.sp", "gm")
-    sweep = measure.read_table(folder / "gm_dc.txt", ["i_small", "i_large"])
+    sweep = measure.read_table(folder / "gm_dc.txt", ["i_small", "i_large", "i_se_small", "i_se_large"])
     output = measure.read_table(folder / "gm_out.txt", ["i_small", "i_large"])
     response = measure.read_table(folder / "gm_ac.txt", ["i_small", "i_large"])
     otas = {}
@@ -30,7 +30,8 @@ def block_parameters():
         otas[size], rms = fit.transconductor(sweep, output, response, column)
         g = fit.doublet(otas[size], [0.0])[0].real
         print(f"{size} size: G {g * 1e9:.4g} nS, Isat {otas[size]['isat_a'] * 1e9:.4g} nA, "
-              f"b {otas[size]['shape']:.4g}, fit residual {100 * rms:.3f} % of Isat")
+              f"b {otas[size]['shape']:.4g}, common mode {100 * otas[size]['cm_per_v']:+.3g} %/V, "
+              f"fit residual {100 * rms:.3f} % of Isat")
         params.update({f"{size}_{key}": value for key, value in otas[size].items()})
 
     # measure the node capacitances and the follower

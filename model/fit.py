@@ -11,7 +11,7 @@ import measure  # noqa: E402
 from measure import MeasurementError  # noqa: E402
 
 SIZES = {"half": "small", "full": "large"}
-OTA_KEYS = ("isat_a", "slope_per_v", "shape", "offset_v", "bias_a", "gout_s", "pole_hz", "zero_hz")
+OTA_KEYS = ("isat_a", "slope_per_v", "shape", "offset_v", "bias_a", "cm_per_v", "gout_s", "pole_hz", "zero_hz")
 KEYS = tuple(f"{size}_{key}" for size in SIZES for key in OTA_KEYS) + (
     "c1_f", "c2_f", "buffer_gain", "buffer_pole_hz")
 CLIP = 40.0
@@ -75,6 +75,25 @@ def characteristic(vd, current, iterations=200):
     return dict(zip(("isat_a", "slope_per_v", "shape", "offset_v", "bias_a"), map(float, params))), rms
 
 
+def common_mode(vd, current, fitted, span=0.1):
+    """Relative change of the characteristic per volt of input common mode.
+
+    The sweep drives one input by vd with the other held, so the common mode
+    is vd / 2, and I = f(vd) (1 + k vd / 2) with f the characteristic fitted
+    to the differential sweep. k is the least-squares value over |vd| <= span.
+    """
+    vd, current = measure.uniform_sweep(vd, current)
+    inside = np.abs(vd) <= span
+    if np.count_nonzero(inside) < 10:
+        raise MeasurementError("too few points of the single-input sweep near zero")
+    keys = ("isat_a", "slope_per_v", "shape", "offset_v", "bias_a")
+    differential = curve(vd[inside], *(fitted[key] for key in keys))
+    basis = differential * vd[inside] / 2
+    if not np.any(basis):
+        raise MeasurementError("the fitted characteristic is flat")
+    return float(np.sum((current[inside] - differential) * basis) / np.sum(basis * basis))
+
+
 def doublet(fit, frequency):
     """G (1 + s/wz) / (1 + s/wp) of one fitted transconductor."""
     s = 2j * math.pi * np.asarray(frequency, float)
@@ -88,6 +107,7 @@ def transconductor(sweep, output, response, size):
     fitted, rms = characteristic(sweep["scale"], sweep[column])
     if rms > 0.01:
         raise MeasurementError(f"{size} characteristic fits only to {100 * rms:.2f} % of Isat")
+    fitted["cm_per_v"] = common_mode(sweep["scale"], sweep[f"i_se_{size}"], fitted)
     fitted["gout_s"] = -measure.slope_at_zero(output["scale"], output[column])
     if fitted["gout_s"] <= 0:
         raise MeasurementError(f"{size} output conductance is not positive")

@@ -11,6 +11,7 @@ package tarq_model_pkg;
     real shape;        // b
     real offset_v;     // input offset
     real bias_a;       // I0, the mean of the two saturated levels
+    real cm_per_v;     // relative change of the curve per volt of input common mode
     real gout_s;       // output conductance
     real pole_hz;      // mirror pole
     real zero_hz;      // mirror zero

@@ -17,12 +17,14 @@ module tarq_ota
   real x, static_a, lag_a, decay, direct;
 
   // saturate as the characteristic fitted to the DC sweep
-  // The argument is clipped where the curve is flat, to keep cosh finite.
+  // The argument is clipped where the curve is flat, to keep cosh finite. Inputs are
+  // taken against vsg, so the common mode scales the curve as the single-input sweep showed.
   always_comb begin
     x = fit.slope_per_v * (inp - inn - fit.offset_v);
     if (x > 40.0) x = 40.0;
     if (x < -40.0) x = -40.0;
-    static_a = fit.bias_a + fit.isat_a * $sinh(x) / (fit.shape + $cosh(x));
+    static_a = (fit.bias_a + fit.isat_a * $sinh(x) / (fit.shape + $cosh(x)))
+               * (1.0 + fit.cm_per_v * (inp + inn) / 2.0);
   end
 
   // pass the mirror doublet (1 + s/wz) / (1 + s/wp)

@@ -26,7 +26,7 @@ def ideal_params(**changes):
     params = {}
     for size, g in (("half", G / 2), ("full", G)):
         params.update({f"{size}_isat_a": g * (1 + SHAPE) / SLOPE, f"{size}_slope_per_v": SLOPE,
-                       f"{size}_shape": SHAPE, f"{size}_offset_v": 0.0, f"{size}_bias_a": 0.0,
+                       f"{size}_shape": SHAPE, f"{size}_offset_v": 0.0, f"{size}_bias_a": 0.0, f"{size}_cm_per_v": 0.0,
                        f"{size}_gout_s": 0.0, f"{size}_pole_hz": 1e9, f"{size}_zero_hz": 1e9})
     params.update(c1_f=C, c2_f=C, buffer_gain=1.0, buffer_pole_hz=1e9)
     params.update(changes)
@@ -153,6 +153,36 @@ def test_characteristic_fit_refuses_bad_sweep(damage):
         current = -current
     with pytest.raises(MeasurementError):
         fit.characteristic(vd, current)
+
+
+@pytest.mark.parametrize("known", [-0.04, 0.09])
+def test_common_mode_fit_recovers_known_slope(known):
+    vd = np.arange(-0.25, 0.25 + 1e-9, 0.5e-3)
+    shape = {"isat_a": 3e-9, "slope_per_v": 33.0, "shape": 2.0, "offset_v": 0.0, "bias_a": 0.0}
+    single = fit.curve(vd, *shape.values()) * (1 + known * vd / 2)
+    found = fit.common_mode(vd, single, shape)
+    print(f"common mode {known:+.3f} /V fitted as {found:+.5f} /V")
+    assert found == pytest.approx(known, rel=1e-3)
+
+
+def test_common_mode_fit_sees_the_sweep_turned_round():
+    vd = np.arange(-0.25, 0.25 + 1e-9, 0.5e-3)
+    shape = {"isat_a": 3e-9, "slope_per_v": 33.0, "shape": 2.0, "offset_v": 0.0, "bias_a": 0.0}
+    single = fit.curve(vd, *shape.values()) * (1 + 0.05 * vd / 2)
+    assert fit.common_mode(vd, single[::-1] * -1, shape) == pytest.approx(-0.05, rel=1e-3)
+
+
+@pytest.mark.parametrize("damage", ["nan", "short"])
+def test_common_mode_fit_refuses_bad_sweep(damage):
+    vd = np.arange(-0.25, 0.25 + 1e-9, 0.5e-3)
+    shape = {"isat_a": 3e-9, "slope_per_v": 33.0, "shape": 2.0, "offset_v": 0.0, "bias_a": 0.0}
+    single = fit.curve(vd, *shape.values())
+    if damage == "nan":
+        single[20] = math.nan
+    else:
+        vd, single = vd[:5] + 0.2, single[:5]
+    with pytest.raises(MeasurementError):
+        fit.common_mode(vd, single, shape)
 
 
 def test_capacitance_takes_out_the_damping_doublet():

@@ -9,12 +9,14 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 # benches that split the channel, with what each changes on purpose
 # Every other instance line must equal design/tarq.sp's. idle.sp puts every block on its own
 # ammeter, stab.sp opens both follower loops, cap.sp holds vsg with a source in place of the
-# signal ground, and stress3.sp swaps the core for its three-transconductor copy.
+# signal ground, stress3.sp swaps the core for its three-transconductor copy, and nodes.sp
+# only splits the channel so that v1 can be read.
 SPLIT = {
     "bench/idle.sp": {"nets": {"vdd_bias": "vdd", "vdd_vsg": "vdd", "vdd_core": "vdd", "vdd_buf": "vdd"}},
     "bench/stab.sp": {"nets": {"fbvsg": "vsg", "fbbuf": "vout"}},
     "bench/cap.sp": {"dropped": {"XVSG", "CW_VSG"}},
     "bench/stress3.sp": {"cells": {"tarq_core3": "tarq_core"}},
+    "bench/nodes.sp": {},
 }
 
 
