@@ -39,8 +39,9 @@ with DRC, LVS and one row on the block alone, and every channel bench simulates
 the blocks from their extractions. The wiring between the blocks is still the
 schematic design/tarq.sp with two estimated wire loads, because the channel is
 not yet drawn as one macro. The transconductor bench and the model's fit run
-on the schematic transconductor and tail array (tarq_gm and tarq_tails), which
-are drawn only inside the core. TARQ has no logic, because the trim code
+on the schematic transconductor (tarq_gm), which is drawn only inside the core,
+and on the extraction of the tail array, which is also drawn as a cell of its
+own (tarq_tails). TARQ has no logic, because the trim code
 arrives on static pins, so no logic bench or OpenROAD flow applies.
 
 A SystemVerilog real-number model of the channel (model/) is fitted at each
