@@ -12,6 +12,11 @@ XM2 out inn sn well sg13_lv_pmos w=4u l=5u ng=2 $ 20 um2 for offset, W/L 0.8 kee
 XM3 sp inp sn well sg13_lv_pmos w=2u l=5u ng=1 $ half of M1
 XM4 sp inn sn well sg13_lv_pmos w=2u l=5u ng=1 $ half of M1
 
+* end the pair row
+* Both dummies have every terminal on well, so LVS drops them as shorted devices.
+XMD1 well well well well sg13_lv_pmos w=2u l=5u ng=1 $ as a diffusor, so the end devices see the same neighbour as the inner ones
+XMD2 well well well well sg13_lv_pmos w=2u l=5u ng=1 $ as a diffusor
+
 * cascode the mirror
 * The stacks alone carried 4.7 % more current at the output (held at vsg) than at the diode (0.16 V),
 * an offset of 2.0 mV at tt and 7.6 mV at fast_hot (small size). M10 holds d8 at the voltage of d7 instead.
