@@ -6,7 +6,8 @@ source [file join $root layout draw.tcl]
 # make the device cells
 set pair [device sg13_lv_pmos w 2 l 5 nf 1 guard 0 botc 0]
 set dummy [device sg13_lv_pmos w 2 l 5 nf 1 guard 0 botc 0 viagate 0 viasrc 0 viadrn 0]
-set mirror [device sg13_lv_nmos w 0.35 l 10 nf 1 guard 0 viasrc 0 viadrn 0]
+set mirror_upper [device sg13_lv_nmos w 0.35 l 10 nf 1 guard 0 botc 0 viasrc 0 viadrn 0]
+set mirror_lower [device sg13_lv_nmos w 0.35 l 10 nf 1 guard 0 topc 0 viasrc 0 viadrn 0]
 set cascode_diode [device sg13_lv_nmos w 0.35 l 1 nf 1 guard 0 viasrc 0 viadrn 0]
 set cascode_output [device sg13_lv_nmos w 0.35 l 3 nf 1 guard 0 viasrc 0 viadrn 0]
 
@@ -44,7 +45,7 @@ set row {
     {dummy_left well well well} {m3 inp sn sp} {m1a inp d1 sp} {m2a inn out sn}
     {m2b inn out sn} {m1b inp d1 sp} {m4 inn sn sp} {dummy_right well well well}
 }
-set rail [dict create sn_top 3.4 out 4.0 d1 4.6 inp 5.2 inn 5.8 sp -3.4 sn -4.0]
+set rail [dict create out 3.4 sn_top 4.0 d1 4.6 inp 5.2 inn 5.8 sp -3.4 sn -4.0]
 set well_y -5.0
 set pair_x {}
 foreach entry $row k {0 1 2 3 4 5 6 7} {
@@ -110,21 +111,23 @@ nofill -14.0 $bottom 14.0 6.1
 # place the mirror stacks
 # M7 and M8 are three 10 um devices in series, joined source to drain in Metal1, and their gates are d7.
 # The cascodes M9 and M10 head the rows on the left, next to the d1 and out columns.
+# Each row has its gate contacts only on the side that faces the other row, to keep d7 light.
+# With contacts on both sides the extracted mirror pole of the small size fell to 64.6 kHz, and
+# with one side it is 67.4 kHz (107 kHz on the schematic).
 puts "tarq_gm: drawing the mirror"
 set rows [dict create m7 7.8 m8 10.8]
-foreach stack {m7 m8} {
+foreach stack {m7 m8} unit [list $mirror_upper $mirror_lower] side {1 -1} {
     set y [dict get $rows $stack]
     foreach part {a b c} x {-8.1 3.5 15.1} {
-        place $mirror $stack$part $x $y
+        place $unit $stack$part $x [expr {$y + $side * 0.095}]
     }
     foreach x {-8.1 3.5} {
         rect m1 [expr {$x + 5.04}] [expr {$y - 0.105}] [expr {$x + 11.6 - 5.04}] [expr {$y + 0.105}]
     }
     rect m1 20.14 [expr {$y - 0.105}] 20.9 [expr {$y + 0.105}]
 
-    # join the gates above and below the row
-    rect m2 -12.99 [expr {$y + 0.25}] 19.99 [expr {$y + 0.54}]
-    rect m2 -12.99 [expr {$y - 0.54}] 19.99 [expr {$y - 0.25}]
+    # join the gates
+    rect m2 -12.99 [expr {$y + $side * 0.25}] 19.99 [expr {$y + $side * 0.54}]
 }
 set ya [dict get $rows m7]
 set yb [dict get $rows m8]
