@@ -35,10 +35,11 @@ proc turned {child name x side} {
 }
 
 # place the pair row
-# The row is M3 M1 M2 M2 M1 M4 between end dummies, mirrored about its centre, so M1, M2 and
-# the two diffusors share one centroid. Each channel lies across the row with its source and
-# drain above and below it, and the rails run above and below the row, so no metal is drawn
-# over a pair gate. Gate contacts face outwards and rise in the gaps between the devices.
+# The row is M3 M1 M2 M2 M1 M4 between end dummies, mirrored about its centre, so M1 and M2 are
+# common-centroid and the diffusors mirror each other. Each channel lies across the row with its
+# source and drain above and below it, and the rails run above and below the row, so no metal is
+# drawn over a pair gate. Gate contacts face outwards and rise in the gaps between the devices.
+# Upright devices at the core's 7 um pitch would make the row with its dummies 57 um wide.
 puts "tarq_gm: drawing the pair row"
 set pitch 3.5
 set row {
