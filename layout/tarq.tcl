@@ -279,6 +279,24 @@ foreach bit {3 2 1 0} y {-5.48 -16.28 -27.08 -37.88} {
     bridge $vss_right [expr {$y - 2.5}] m1 m4
 }
 
+# label every side of each ring
+# Magic's abstract gives a pin only the stretch of metal between vias around its label, so
+# each side carries a label of its own, placed on its longest clear stretch.
+set middle [expr {$width / 2.0}]
+set ring_labels [list \
+    vdd 1 m5 $middle [expr {$height - 1.5}] \
+    vdd 1 m4 1.5 [expr {$height / 2.0}] \
+    vdd 1 m4 $vdd_right 250.0 \
+    vss 2 m5 150.0 $vss_top \
+    vss 2 m4 $vss_left 290.0 \
+    vss 2 m4 $vss_right 250.0]
+foreach {net index layer x y} $ring_labels {
+    load $::cell
+    box values [um [expr {$x - 0.1}]] [um [expr {$y - 0.1}]] [um [expr {$x + 0.1}]] [um [expr {$y + 0.1}]]
+    label $net c $layer
+    port make $index
+}
+
 # label the ports in the order of the schematic and write the layout
 finish [concat [list \
     [list vdd m5 [expr {$width / 2.0}] 1.5] \
