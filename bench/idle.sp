@@ -14,8 +14,10 @@ XBIAS vdd_bias 0 iptat trim3 trim2 trim1 trim0 tarq_bias
 XVSG vdd_vsg 0 iptat vsg vsg tarq_vsg
 XCORE vdd_core 0 iptat vin vsg v1 v2 tarq_core
 XBUF vdd_buf 0 iptat v1 vout vout tarq_buf
-cw_vbp iptat 0 20f
-cw_vsg vsg 0 20f
+XDA3 0 trim3 dantenna l=0.78u w=0.78u
+XDA2 0 trim2 dantenna l=0.78u w=0.78u
+XDA1 0 trim1 dantenna l=0.78u w=0.78u
+XDA0 0 trim0 dantenna l=0.78u w=0.78u
 
 .control
 option method=gear reltol=1e-4

@@ -24,7 +24,7 @@ def instances(text, renamed=None):
         lines = lines[start + 1:end]
     found = {}
     for line in lines:
-        words = line.split()
+        words = line.split("$")[0].split()
         if not words or words[0][0].lower() not in "xc" or words[0].lower().startswith("cload"):
             continue
         found[words[0].upper()] = [renamed.get(word, word) for word in words[1:]]
@@ -49,8 +49,8 @@ def test_a_moved_net_is_seen():
     assert instances(text, RENAMED["bench/idle.sp"]) != channel()
 
 
-def test_a_dropped_load_is_seen():
-    text = (ROOT / "bench/stab.sp").read_text().replace("cw_vsg vsg 0 20f\n", "")
+def test_a_dropped_diode_is_seen():
+    text = (ROOT / "bench/stab.sp").read_text().replace("XDA0 0 trim0 dantenna l=0.78u w=0.78u\n", "")
     assert instances(text, RENAMED["bench/stab.sp"]) != channel()
 
 
