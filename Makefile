@@ -85,9 +85,10 @@ layout:
 		tail -n 2 build/layout/$$cell.log; \
 	done
 
-# draw doc/tarq_core.png from the layout
+# draw doc/tarq_core.png and doc/tarq.png from the layouts
 picture: layout
 	klayout -zz -r layout/picture.py -rd gds=build/layout/tarq_core.gds -rd png=doc/tarq_core.png
+	klayout -zz -r layout/picture.py -rd gds=build/layout/tarq.gds -rd png=doc/tarq.png
 
 clean:
 	rm -rf build

@@ -202,7 +202,7 @@ the CI run, over the 30 minutes that CI aims at once the rest is added.
 
 `make crossings` runs the shortest bench of each block at four crossings of the
 supply, temperature and passive ranges (outside CI), and `make picture`
-redraws doc/tarq_core.png from the layout. `make mismatch` spreads f0, Q and
+redraws doc/tarq_core.png and doc/tarq.png from the layouts. `make mismatch` spreads f0, Q and
 the peak gain of the ac and ground benches over 200 mismatch samples at tt and
 slow_cold (outside CI). `make model-stress` fits the model at tt, slow_cold
 and fast_hot and runs its long stress records there, with the
@@ -214,9 +214,9 @@ the distortion records at tt (outside CI).
 | Folder | Contents |
 |---|---|
 | design/ | one SPICE subcircuit a file; each drawn block's file is its LVS source |
-| layout/ | one Magic script a drawn block (tarq_core, tarq_bias with its trim leg and switch, tarq_vsg, tarq_buf), draw.tcl with the procedures they share, marks.py that adds the resistor implants Magic leaves out, and the script that pictures the core |
+| layout/ | one Magic script a drawn block (tarq_core, tarq_bias with its trim leg and switch, tarq_vsg, tarq_buf) and one for the channel that places them (tarq), draw.tcl with the procedures they share, marks.py that adds the resistor implants Magic leaves out, and the script that pictures a layout |
 | model/ | the SystemVerilog model, its testbench, its parameter fit, the model bench and the long records |
 | bench/ | ngspice decks (the channel's and one a drawn block), the trim and distortion searches, the crossings run, the three-transconductor copy for the records, the measurement code and the results table |
-| signoff/ | tarq.toml (the channel), one configuration a drawn block (tarq_core, tarq_bias, tarq_vsg, tarq_buf), their locked limits and the pending list |
+| signoff/ | tarq.toml (the channel's benches), tarq_channel.toml (the drawn channel), one configuration a drawn block (tarq_core, tarq_bias, tarq_vsg, tarq_buf), their locked limits and the pending list |
 | tests/ | tests of the measurement code and the model, own inputs in tests/cases/, planted faults in tests/faults/ |
-| doc/ | datasheet with its curves and their script, model records, design review table, design notes and the picture of the drawn core |
+| doc/ | datasheet with its curves and their script, model records, design review table, design notes and the pictures of the drawn core and channel |
