@@ -9,7 +9,10 @@ Vsrc src vsg 0
 XBIAS vdd 0 iptat trim3 trim2 trim1 trim0 tarq_bias
 XCORE vdd 0 iptat vin vsg v1 v2 tarq_core
 XBUF vdd 0 iptat v1 vout vout tarq_buf
-cw_vbp iptat 0 20f
+XDA3 0 trim3 dantenna l=0.78u w=0.78u
+XDA2 0 trim2 dantenna l=0.78u w=0.78u
+XDA1 0 trim1 dantenna l=0.78u w=0.78u
+XDA0 0 trim0 dantenna l=0.78u w=0.78u
 Vground vsg 0 {0.4*vdd}
 Vv1 v1 vsg dc 0 ac 0
 Vv2 v2 vsg dc 0 ac 0

@@ -14,7 +14,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 SPLIT = {
     "bench/idle.sp": {"nets": {"vdd_bias": "vdd", "vdd_vsg": "vdd", "vdd_core": "vdd", "vdd_buf": "vdd"}},
     "bench/stab.sp": {"nets": {"fbvsg": "vsg", "fbbuf": "vout"}},
-    "bench/cap.sp": {"dropped": {"XVSG", "CW_VSG"}},
+    "bench/cap.sp": {"dropped": {"XVSG"}},
     "bench/stress3.sp": {"cells": {"tarq_core3": "tarq_core"}},
     "bench/nodes.sp": {},
 }
@@ -82,6 +82,11 @@ def test_a_moved_net_in_the_copy_is_seen():
     text = (ROOT / "bench/stress3.sp").read_text().replace("XCORE vdd 0 iptat vin vsg v1 v2 tarq_core3",
                                                            "XCORE vdd 0 iptat vsg vin v1 v2 tarq_core3")
     assert split("bench/stress3.sp", text) != channel()
+
+
+def test_a_dropped_diode_is_seen():
+    text = (ROOT / "bench/stab.sp").read_text().replace("XDA0 0 trim0 dantenna l=0.78u w=0.78u\n", "")
+    assert split("bench/stab.sp", text) != channel()
 
 
 def test_an_empty_deck_fails():
