@@ -8,17 +8,17 @@ source [file join $root layout draw.tcl]
 # is given in the core's own coordinates with the side that it leaves by, and it is taken
 # straight out on its own layer to 2 um past the core's outline, where the channel wiring
 # picks it up. A redrawn core needs only these lines changed.
-set core_origin {150.15 169.7}
-set core_box {-105.15 -48.7 95.25 149.25}
+set core_origin {150.15 208.0}
+set core_box {-108.25 -106.75 97.25 179.25}
 set core_pins {
-    {vdd m4 53.0 -3.2 bottom}
-    {vss m3 -99.5 10.0 left}
-    {vbp m2 -34.8 -48.3 bottom}
-    {vin m3 -104.5 11.0 left}
+    {vdd m4 -96.0 -104.4 bottom}
+    {vss m2 -107.5 12.2 left}
+    {vbp m2 -90.2 -104.4 bottom}
+    {vin m3 -104.5 15.0 left}
     {vsg m5 89.0 21.0 right}
     {v1 m5 -100.5 13.0 left}
 }
-set core_frame {25.0 101.0 265.4 338.95}
+set core_frame {25.0 101.0 265.4 390.0}
 
 # set the outline and the wiring tracks
 # Rings are 3 um wide, vdd outside and vss inside. The tracks run in the channel between
