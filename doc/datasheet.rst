@@ -47,8 +47,9 @@ Block diagram
      - subthreshold PMOS pair with two diffusors at half its W/L between the
        sources, split tails and a cascoded NMOS mirror
    * - tarq_tails
-     - the eight split tails in one point-symmetric PMOS array with dummies
-       (G2 and G3 two units a side, G1 and G4 one)
+     - the eight tails as single 0.5 µm by 10 µm PMOS fingers, six a side for
+       G1 and G4 and twelve a side for G2 and G3, in a 12 by 6 array inside a
+       ring of 40 dummy fingers
    * - tarq_bias
      - PMOS reference for the PTAT current: 40 fixed legs and four binary trim
        groups of unit legs (tarq_trim_leg) in one 11 by 5 array with every
@@ -148,11 +149,11 @@ The characteristics come from the sign-off run named above the first table
 (``signoff run signoff/tarq.toml``), on transistors at three corners:
 tt (1.2 V, 27 °C), slow_cold (ss, 1.08 V, 0 °C, high resistance and
 capacitance) and fast_hot (ff, 1.32 V, 70 °C, low resistance and capacitance).
-"Extracted" means that the core, the bias with its trim legs and switches, the
-signal ground and the output follower were simulated from Magic's extraction
-of their drawn layouts, wired by the channel's schematic with two estimated
-wire loads. The model's fit reads the schematic transconductor and tail array,
-which its source names. Where a row has mismatch samples (Q and ground_q, 20
+"Extracted" means that the channel was simulated from Magic's extraction of
+its drawn layout, blocks and wiring between them together, where a bench holds
+the whole channel. A bench that splits the channel into its blocks simulates
+each block's extraction, wired by the channel's schematic. The model's fit
+reads the extraction of the drawn transconductor and tail array. Where a row has mismatch samples (Q and ground_q, 20
 fixed-seed samples a corner), Typ is the mean of the tt samples. The stability
 rows are judged at codes 0, 8 and 15, and Typ is their figure at code 8.
 f0_trimmed is read at the code chosen for the corner (see Trimming one part),
@@ -351,7 +352,64 @@ Layout
 
 Every block is drawn by its own script in layout/ from the kit's device
 generators (``make layout``), and each passes its own sign-off configuration
-with zero DRC errors, an LVS match and one row on the block alone.
+with zero DRC errors, an LVS match and one row on the block alone. The channel
+is one macro, drawn by layout/tarq.tcl, which places the four blocks, wires
+them and rings them with vdd outside and vss inside. Its configuration
+(signoff/tarq_channel.toml) adds the LEF check and one row on the channel's
+own extraction: a 20 mV tone at 1 kHz passes within 1.5 dB after power-up at
+tt, slow_cold and fast_hot.
+
+.. image:: tarq.png
+
+The macro is 480 µm by 400 µm (192,000 µm²). Its abstract is
+build/layout/tarq.lef, which Magic writes (``make layout``): class BLOCK, each
+pin on its metal, and obstructions over the rest on every metal layer. The pins
+are below, with positions from the macro's lower left corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Metal
+     - Position (µm)
+     - Use
+   * - vdd
+     - Metal5 and Metal4
+     - outer ring, 3 µm wide, on all four edges
+     - supply, strap from any side
+   * - vss
+     - Metal5 and Metal4
+     - inner ring, 3 µm wide, 5 µm in from every edge
+     - ground, strap from any side
+   * - vin
+     - Metal3
+     - left edge, y = 223.0
+     - analog input, against vsg
+   * - vout
+     - Metal3
+     - left edge, y = 62.0
+     - analog output, against vsg
+   * - vsg
+     - Metal4
+     - bottom edge, x = 320.0
+     - signal ground out, for the next stage's reference only
+   * - iptat
+     - Metal4
+     - bottom edge, x = 332.0
+     - PTAT current input
+   * - trim3 to trim0
+     - Metal3
+     - right edge, y = 79.6, 68.8, 58.0 and 47.2
+     - static trim code, each with an antenna diode beside its pin
+
+vin enters on the left straight into the core's G1, with vss running 2.8 µm
+below it, and v1 drops from the core to the output follower inside the
+macro's left channel. vin and vout leave on the left edge 161 µm apart, with the
+core and the follower between them, and the trim pins are on the right edge
+next to the bias, away from vin, v1 and v2. The core sits above the wiring
+channel that carries iptat, vdd and vsg between the blocks, and the signal
+ground sits beside it, turned so that its supply, bias and output face that
+channel.
 
 .. list-table::
    :header-rows: 1
@@ -360,32 +418,39 @@ with zero DRC errors, an LVS match and one row on the block alone.
      - Area (µm²)
      - Matching
    * - tarq_core
-     - 39,659
-     - each input pair and its diffusors A B B A in one well, a
-       point-symmetric tail array with dummies, C1 and C2 in a 4 by 4
-       common-centroid array of cap_cmim units
+     - 58,802
+     - places tarq_gm four times in one row and tarq_tails below them; C1 and
+       C2 in a 4 by 4 common-centroid array of cap_cmim units inside a ring of
+       dummy units on vsg, with equal joining-strip capacitance to vsg; a
+       substrate guard ring, fill exclusion over the pairs, tails and
+       capacitors, and an antenna diode on vsg
+   * - tarq_gm
+     - 819
+     - the input pair and its diffusors M3 M1 M2 M2 M1 M4 between end
+       dummies in one well, turned so that no metal crosses a pair gate
+   * - tarq_tails
+     - 13,873
+     - every side of every transconductor in edge-adjacent and inner rows at
+       equal mean and mean square distance from the centre, inside a ring
+       of dummies, each track pair shielded by vdd
    * - tarq_bias
-     - 5,615
+     - 6,603
      - 49 unit legs in a 7 by 7 grid inside a ring of 32 dummy legs, every
        trim group's centroid on the fixed legs' centroid, the thick-oxide
        switches beside the array
    * - tarq_vsg
-     - 51,610
+     - 54,913
      - the five divider segments in one row between two dummy segments, the
        input pair A B B A, the mirror sides and the sink side by side
    * - tarq_buf
-     - 16,309
+     - 16,468
      - the input pair A B B A in the tail's well, the mirror stacks side by
        side, the two degeneration resistors side by side in one orientation
 
-The areas come from the same sign-off run. The blocks are not yet placed as
-one macro, so the channel's wiring between them is the schematic's, with two
-estimated wire loads (20 fF on vbp and on vsg). The extraction of the core adds
-about 1 % of wiring capacitance to v1 and v2, which lowered f0 by 1.5 % against
-the schematic core (ac bench at revision 60f5c04, compared in the design
-notes). C2's units are 5 % taller than C1's, because the output follower's
-gate and the wiring load v1 more than v2, and with equal units the nominal Q
-on the extraction was 2.04.
+The areas are those that the sign-off run prints (the blocks' bounding boxes).
+C2's units are 5 % taller than C1's, because the output follower's gate and
+the wiring load v1 more than v2, and with equal units the nominal Q on the
+extraction was 2.04.
 
 .. image:: tarq_core.png
 
@@ -415,14 +480,15 @@ was made, and the design notes give each with its run.
        larger to balance the load that the output follower puts on v1.
    * - Tails of about 2.9 nA and 5.9 nA at tt (1.25 nA and 2.5 nA before)
      - G = κ Ib / 3UT must give 1 kHz on 10 pF. The tail unit was sized from G
-       measured in a DC sweep, because this kit's κ (0.85) is not the
-       original's 0.7.
+       measured in a DC sweep, because this kit's κ is not the original's
+       0.7. The model's fit at tt gives κ = 0.85 (its slope of 33.05 /V
+       times UT, and 3 UT G / Ib with G = 32.17 nS and Ib = 2.93 nA; model
+       bench of the revision named in the README, extracted transconductor).
    * - Input devices w = 4 µm in two fingers, l = 5 µm; diffusors 2 µm by 5 µm
      - 20 µm² per input device for offset and 1/f noise. The two-finger
        input device matches the diffusor's width, which brings the linear
        range near the ideal characteristic.
-   * - Stacked mirror devices (three of 0.35 µm by 10 µm) and stacked tail
-       halves
+   * - Stacked mirror devices (three of 0.35 µm by 10 µm)
      - The kit's MOS models hold L only up to 10 µm, so longer devices are
        series stacks.
    * - Cascoded transconductor mirror

@@ -813,3 +813,66 @@ With 73 pF on the divider's tap, the tap's time constant is about 2.4 ms at
 slow_cold, and the level bench's average from 8 ms to 10 ms after the supply
 ramp would have read the tap still charging. The bench now runs 26 ms and
 averages the last 2 ms, when the tap is within 0.01 % of its final value.
+
+Bare tracks in the tail array coupled two transconductors
+---------------------------------------------------------
+
+The first drawing of the tail array as a cell of its own ran each tail's drain
+from its fingers to its pin on bare Metal3 tracks side by side. The
+extraction put 109 fF between s2n and s3p, so G2's and G3's tail nodes fed
+each other. Each pair of tracks now runs between tracks on vdd, which take the
+coupling to vdd, where a tail's source sits. The cell grew from 60.55 µm to
+75.15 µm tall. The extracted coupling left between two tails is now within one
+transconductor: s2p to s2n 102 fF, s3p to s3n 108 fF, and s1 and s4 about
+54 fF (``signoff extract signoff/tarq_core.toml tarq_tails``), which the gm
+bench's mirror pole and zero carry into the model.
+
+The transconductor and tail array as cells
+------------------------------------------
+
+With both cells drawn, the gm bench and the model's fit read their extraction.
+At tt the fit moved from the schematic cells (``signoff sim signoff/tarq.toml
+model --corner tt`` with the two cells' layout keys taken out) to the
+extracted ones as follows. G of the half size moved from 32.16 nS to
+32.17 nS and of the full size from 63.64 nS to 63.65 nS. The saturated current
+(2.93 nA and 5.86 nA) and the shape b (2.006 and 2.007) did not move, so the
+linear range Isat / G stayed at 91 mV and 92 mV. The mirror pole of the half
+size fell from 107 kHz to 80 kHz, with its zero from 291 kHz to 141 kHz, and the
+full size's pole rose from 158 kHz to 174 kHz, with its zero from 428 kHz to
+325 kHz. Both stay over 80 times the centre. The model's centre at tt moved from
+963.18 Hz to 963.29 Hz, against 964.53 Hz on the drawn channel.
+
+With contacts on both sides of the mirror stacks' gates, the extracted mirror
+pole of the half size was 64.6 kHz (transconductor alone, the tails on their
+schematic). Contacts on the side that faces the other stack only took it to
+67.4 kHz, and the drawn tail array, whose tail nodes are heavier but lower in
+impedance, gives the 80 kHz above.
+
+Joining strips to vsg after the dummy ring
+------------------------------------------
+
+The dummy ring around the capacitor array put C1's and C2's strips further
+apart in their capacitance to vsg: v1 had 75.7 fF and v2 85.0 fF in the
+extraction (59.5 fF and 66.8 fF before the ring). C2's plates meet through
+TopMetal1 beside its units, C1's corners through TopMetal2 over the crossings.
+The v2 strip moved to its own column beside the array's centre, and a v1 plate
+over a vsg patch left of the array balances the two, which gave 84.7 fF and
+85.0 fF. Placing the transconductor as a cell lengthened the v1 trunk to reach
+G2's input and added 5 fF to v1. The plate was shortened by 5.9 µm, and both
+strips now read 89.95 fF to vsg (``signoff extract signoff/tarq_core.toml
+tarq_core``).
+
+The planted diffusor slip reaches the channel
+---------------------------------------------
+
+The diffusor slip (both diffusors at the input devices' full W/L) was caught by
+model_agreement while the core drew its own transconductors, because only the
+model's fit read the slipped cell. Once the core places the drawn cell, the
+channel and the model move together: on the patched copy at tt the model read
+1153.4 Hz and the transistors 1154.4 Hz (-0.09 %, met), up 19.7 % from
+963.3 Hz (``signoff sim signoff/tarq.toml model --corner tt``). The slip
+still moves the model's figures, and it now breaks the trim's reach instead:
+the fault is judged on f0_trimmed, as the trim range of about -14 % cannot
+take a centre 20 % high at fast_hot back to 1050 Hz. The trim bench on the
+patched copy at fast_hot chose code 0 and read 1103.3 Hz (``signoff sim
+signoff/tarq.toml trim --corner fast_hot``, extracted).

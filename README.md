@@ -32,17 +32,23 @@ reaches vout at least 30 dB down with the source on vsg and 20 dB down from a
 quiet source (rows supply_rejection and supply_rejection_quiet).
 
 Every block is drawn in Magic from the kit's device generators, one script a
-block in layout/: the filter core (four transconductors, the tail array and
-both capacitors), the bias with its trim legs and switches, the signal ground
-and the output follower. Each drawn block has its own sign-off configuration
-with DRC, LVS and one row on the block alone, and every channel bench simulates
-the blocks from their extractions. The wiring between the blocks is still the
-schematic design/tarq.sp with two estimated wire loads, because the channel is
-not yet drawn as one macro. The transconductor bench and the model's fit run
-on the schematic transconductor (tarq_gm), which is drawn only inside the core,
-and on the extraction of the tail array, which is also drawn as a cell of its
-own (tarq_tails). TARQ has no logic, because the trim code
-arrives on static pins, so no logic bench or OpenROAD flow applies.
+block in layout/: the transconductor (tarq_gm) and the tail array (tarq_tails)
+as cells, the filter core that places the transconductor four times with the
+tail array and both capacitors, the bias with its trim legs and switches, the
+signal ground and the output follower. layout/tarq.tcl places the four blocks
+as one macro, wires them, rings it with vdd and vss, and writes its LEF
+abstract (build/layout/tarq.lef, picture in doc/tarq.png). Each drawn block
+has its own sign-off configuration with DRC, LVS and one row on the block
+alone, and the drawn channel has one too (signoff/tarq_channel.toml, with the
+LEF check). A channel bench that instantiates the channel simulates the
+channel's own extraction, with the wiring between the blocks; a bench that
+splits the channel into its blocks (to open a loop or to read a block's
+current) simulates each block's extraction and takes its wiring from
+design/tarq.sp, which tests/test_wiring.py compares it with. The
+transconductor bench and the model's fit read the extraction of the same
+transconductor and tail array that the core places. TARQ has no logic, because
+the trim code arrives on static pins, so no logic bench or OpenROAD flow
+applies.
 
 A SystemVerilog real-number model of the channel (model/) is fitted at each
 corner from the transconductor bench and the capacitances of the extracted
