@@ -9,7 +9,7 @@ comma := ,
 
 # channel benches, longest first; thd prints the dynamic range too, so dr is left out
 BENCHES := thd model trim stress func stab ac ground noise idle leak gm supply
-BLOCK_BENCHES := tarq_core:core tarq_bias:step tarq_vsg:vsg tarq_buf:buf
+BLOCK_BENCHES := tarq_core:core tarq_bias:step tarq_vsg:vsg tarq_buf:buf tarq_channel:func
 
 .PHONY: setup tt test signoff crossings mismatch model-params model-stress model-thd layout picture lock clean
 
