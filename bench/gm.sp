@@ -20,7 +20,11 @@ Vlarge_n tail_large_n sn_large 0
 Vsg vsg 0 {0.4*vdd}
 Vd vd 0 dc 0 ac 1
 Einp inp vsg vd 0 0.5
-Einn inn vsg vd 0 -0.5
+Einn inn tone vd 0 -0.5
+
+* a 20 mV tone at 1 kHz for the transient alone
+* Its DC and AC values are zero, so tone equals vsg in the sweeps and the AC run.
+Vtone tone vsg SIN(0 20m 1k)
 
 * outputs held at signal ground
 Vlevel held vsg dc 0
@@ -34,7 +38,7 @@ XLARGE vdd 0 inp inn out_large sp_large sn_large tarq_gm
 * driven from one input, as in the filter
 * In the filter every transconductor has one input on vsg, so the input common mode moves
 * with half the signal. These copies take the other two tails of the array.
-Einse inp_se vsg vd 0 1
+Einse inp_se tone vd 0 1
 Vse_small_p tail_se_small_p sp_se_small 0
 Vse_small_n tail_se_small_n sn_se_small 0
 Vse_large_p tail_se_large_p sp_se_large 0
@@ -70,5 +74,15 @@ ac dec 40 100 10meg
 let i_small = i(vsmall)
 let i_large = i(vlarge)
 wrdata gm_ac.txt i_small i_large
+
+* drive one input with the tone: inn of XSMALL and XLARGE, inp of the one-input copies
+* Five whole periods are kept after 1 ms, at 400 points a period.
+option method=gear
+tran 2.5u 6m 1m 2.5u
+let i_small = i(vsmall)
+let i_large = i(vlarge)
+let i_se_small = i(vse_small)
+let i_se_large = i(vse_large)
+wrdata gm_tone.txt i_small i_large i_se_small i_se_large
 .endc
 .end

@@ -25,12 +25,15 @@ def block_parameters():
     sweep = measure.read_table(folder / "gm_dc.txt", ["i_small", "i_large", "i_se_small", "i_se_large"])
     output = measure.read_table(folder / "gm_out.txt", ["i_small", "i_large"])
     response = measure.read_table(folder / "gm_ac.txt", ["i_small", "i_large"])
+    tone = measure.read_table(folder / "gm_tone.txt", ["i_small", "i_large", "i_se_small", "i_se_large"])
     otas = {}
     for size, column in fit.SIZES.items():
-        otas[size], rms = fit.transconductor(sweep, output, response, column)
+        otas[size], rms = fit.transconductor(sweep, output, response, tone, column)
         g = fit.doublet(otas[size], [0.0])[0].real
         print(f"{size} size: G {g * 1e9:.4g} nS, Isat {otas[size]['isat_a'] * 1e9:.4g} nA, "
               f"b {otas[size]['shape']:.4g}, common mode {100 * otas[size]['cm_per_v']:+.3g} %/V, "
+              f"charge {otas[size]['charge_inp_f_per_v'] * 1e15:+.4g} fF/V (inp) and "
+              f"{otas[size]['charge_inn_f_per_v'] * 1e15:+.4g} fF/V (inn), "
               f"fit residual {100 * rms:.3f} % of Isat")
         params.update({f"{size}_{key}": value for key, value in otas[size].items()})
 

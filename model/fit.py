@@ -11,10 +11,14 @@ import measure  # noqa: E402
 from measure import MeasurementError  # noqa: E402
 
 SIZES = {"half": "small", "full": "large"}
-OTA_KEYS = ("isat_a", "slope_per_v", "shape", "offset_v", "bias_a", "cm_per_v", "gout_s", "pole_hz", "zero_hz")
+OTA_KEYS = ("isat_a", "slope_per_v", "shape", "offset_v", "bias_a", "cm_per_v", "charge_inp_f_per_v",
+            "charge_inn_f_per_v", "gout_s", "pole_hz", "zero_hz")
 KEYS = tuple(f"{size}_{key}" for size in SIZES for key in OTA_KEYS) + (
     "c1_f", "c2_f", "buffer_gain", "buffer_pole_hz")
 CLIP = 40.0
+# the tone of bench/gm.sp's transient (Vtone)
+TONE_V = 0.02
+TONE_HZ = 1e3
 
 
 def curve(vd, isat, slope, shape, offset, bias):
@@ -94,6 +98,37 @@ def common_mode(vd, current, fitted, span=0.1):
     return float(np.sum((current[inside] - differential) * basis) / np.sum(basis * basis))
 
 
+def charge(time, current, amplitude, frequency):
+    """Coefficient q of a charge q v^2 that one driven input sends to the output.
+
+    The input is v = A sin(wt), so d(q v^2)/dt = q A^2 w sin(2wt). q is the
+    sin(2wt) part of the output current over whole periods, by least squares
+    against a constant and the first three harmonics, divided by A^2 w. The
+    cos(2wt) part is the static curve's, which the DC sweeps give.
+    """
+    time = np.asarray(time, float)
+    current = np.asarray(current, float)
+    if time.ndim != 1 or time.shape != current.shape or time.size < 50:
+        raise MeasurementError("tone run is too short or its columns differ in length")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(current))):
+        raise MeasurementError("tone run holds a value that is not finite")
+    if np.any(np.diff(time) <= 0):
+        raise MeasurementError("tone run's time does not rise")
+    if amplitude <= 0 or frequency <= 0:
+        raise MeasurementError("tone amplitude and frequency must be positive")
+    periods = math.floor((time[-1] - time[0]) * frequency + 1e-9)
+    if periods < 2:
+        raise MeasurementError("tone run holds fewer than two whole periods")
+    inside = time <= time[0] + periods / frequency + 1e-12
+    w = 2 * math.pi * frequency
+    t = time[inside]
+    basis = [np.ones_like(t)]
+    for k in (1, 2, 3):
+        basis += [np.sin(k * w * t), np.cos(k * w * t)]
+    coefficients, *_ = np.linalg.lstsq(np.array(basis).T, current[inside], rcond=None)
+    return float(coefficients[3] / (amplitude ** 2 * w))
+
+
 def doublet(fit, frequency):
     """G (1 + s/wz) / (1 + s/wp) of one fitted transconductor."""
     s = 2j * math.pi * np.asarray(frequency, float)
@@ -101,13 +136,18 @@ def doublet(fit, frequency):
     return g * (1 + s / (2 * math.pi * fit["zero_hz"])) / (1 + s / (2 * math.pi * fit["pole_hz"]))
 
 
-def transconductor(sweep, output, response, size):
-    """Parameters of one size from the gm bench's DC sweep, held-output sweep and AC response."""
+def transconductor(sweep, output, response, tone, size):
+    """Parameters of one size from the gm bench's DC sweep, held-output sweep, AC response and tone run.
+
+    The tone run drives inn of the differential copy and inp of the one-input copy.
+    """
     column = f"i_{size}"
     fitted, rms = characteristic(sweep["scale"], sweep[column])
     if rms > 0.01:
         raise MeasurementError(f"{size} characteristic fits only to {100 * rms:.2f} % of Isat")
     fitted["cm_per_v"] = common_mode(sweep["scale"], sweep[f"i_se_{size}"], fitted)
+    fitted["charge_inp_f_per_v"] = charge(tone["scale"], tone[f"i_se_{size}"], TONE_V, TONE_HZ)
+    fitted["charge_inn_f_per_v"] = charge(tone["scale"], tone[column], TONE_V, TONE_HZ)
     fitted["gout_s"] = -measure.slope_at_zero(output["scale"], output[column])
     if fitted["gout_s"] <= 0:
         raise MeasurementError(f"{size} output conductance is not positive")

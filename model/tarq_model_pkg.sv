@@ -12,6 +12,8 @@ package tarq_model_pkg;
     real offset_v;     // input offset
     real bias_a;       // I0, the mean of the two saturated levels
     real cm_per_v;     // relative change of the curve per volt of input common mode
+    real charge_inp_f_per_v;  // q of the charge q vp^2 that inp sends to the output
+    real charge_inn_f_per_v;  // q of the charge q vn^2 that inn sends to the output
     real gout_s;       // output conductance
     real pole_hz;      // mirror pole
     real zero_hz;      // mirror zero

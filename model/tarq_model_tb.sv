@@ -55,9 +55,11 @@ module tarq_model_tb;
     string key;
     real value;
     string keys[$] = '{"half_isat_a", "half_slope_per_v", "half_shape", "half_offset_v",
-                       "half_bias_a", "half_cm_per_v", "half_gout_s", "half_pole_hz", "half_zero_hz",
+                       "half_bias_a", "half_cm_per_v", "half_charge_inp_f_per_v", "half_charge_inn_f_per_v",
+                       "half_gout_s", "half_pole_hz", "half_zero_hz",
                        "full_isat_a", "full_slope_per_v", "full_shape", "full_offset_v",
-                       "full_bias_a", "full_cm_per_v", "full_gout_s", "full_pole_hz", "full_zero_hz",
+                       "full_bias_a", "full_cm_per_v", "full_charge_inp_f_per_v", "full_charge_inn_f_per_v",
+                       "full_gout_s", "full_pole_hz", "full_zero_hz",
                        "c1_f", "c2_f", "buffer_gain", "buffer_pole_hz"};
     int index[$];
     file = $fopen(path, "r");
@@ -79,6 +81,8 @@ module tarq_model_tb;
         "half_offset_v": fit.half.offset_v = value;
         "half_bias_a": fit.half.bias_a = value;
         "half_cm_per_v": fit.half.cm_per_v = value;
+        "half_charge_inp_f_per_v": fit.half.charge_inp_f_per_v = value;
+        "half_charge_inn_f_per_v": fit.half.charge_inn_f_per_v = value;
         "half_gout_s": fit.half.gout_s = value;
         "half_pole_hz": fit.half.pole_hz = value;
         "half_zero_hz": fit.half.zero_hz = value;
@@ -88,6 +92,8 @@ module tarq_model_tb;
         "full_offset_v": fit.full.offset_v = value;
         "full_bias_a": fit.full.bias_a = value;
         "full_cm_per_v": fit.full.cm_per_v = value;
+        "full_charge_inp_f_per_v": fit.full.charge_inp_f_per_v = value;
+        "full_charge_inn_f_per_v": fit.full.charge_inn_f_per_v = value;
         "full_gout_s": fit.full.gout_s = value;
         "full_pole_hz": fit.full.pole_hz = value;
         "full_zero_hz": fit.full.zero_hz = value;

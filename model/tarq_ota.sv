@@ -14,7 +14,7 @@ module tarq_ota
     output real  iout
 );
 
-  real x, static_a, lag_a, decay, direct;
+  real x, static_a, lag_a, decay, direct, inp_sq, inn_sq, charge_a;
 
   // saturate as the characteristic fitted to the DC sweep
   // The argument is clipped where the curve is flat, to keep cosh finite. Inputs are
@@ -38,6 +38,23 @@ module tarq_ota
 
   always @(posedge clk) lag_a <= static_a + decay * (lag_a - static_a);
 
-  assign iout = direct * static_a + (1.0 - direct) * lag_a - fit.gout_s * out;
+  // add the charge that a driven input sends to the output
+  // Each input's gate charge reaches the mirror as d(q v^2)/dt, fitted to the tone run, which
+  // gives the even harmonics that grow with frequency.
+  initial begin
+    inp_sq = 0.0;
+    inn_sq = 0.0;
+  end
+
+  always @(posedge clk) begin
+    inp_sq <= inp * inp;
+    inn_sq <= inn * inn;
+  end
+
+  always_comb
+    charge_a = (fit.charge_inp_f_per_v * (inp * inp - inp_sq)
+                + fit.charge_inn_f_per_v * (inn * inn - inn_sq)) / step_s;
+
+  assign iout = direct * static_a + (1.0 - direct) * lag_a + charge_a - fit.gout_s * out;
 
 endmodule

@@ -9,6 +9,7 @@ import pytest
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "model"))
 import bench  # noqa: E402
+import measure  # noqa: E402
 import records  # noqa: E402
 import fit  # noqa: E402
 import model  # noqa: E402
@@ -27,6 +28,7 @@ def ideal_params(**changes):
     for size, g in (("half", G / 2), ("full", G)):
         params.update({f"{size}_isat_a": g * (1 + SHAPE) / SLOPE, f"{size}_slope_per_v": SLOPE,
                        f"{size}_shape": SHAPE, f"{size}_offset_v": 0.0, f"{size}_bias_a": 0.0, f"{size}_cm_per_v": 0.0,
+                       f"{size}_charge_inp_f_per_v": 0.0, f"{size}_charge_inn_f_per_v": 0.0,
                        f"{size}_gout_s": 0.0, f"{size}_pole_hz": 1e9, f"{size}_zero_hz": 1e9})
     params.update(c1_f=C, c2_f=C, buffer_gain=1.0, buffer_pole_hz=1e9)
     params.update(changes)
@@ -183,6 +185,68 @@ def test_common_mode_fit_refuses_bad_sweep(damage):
         vd, single = vd[:5] + 0.2, single[:5]
     with pytest.raises(MeasurementError):
         fit.common_mode(vd, single, shape)
+
+
+def tone_run(q, start=1e-3, periods=5, points=400, uneven=False):
+    """The output current of a transconductor driven by 20 mV at 1 kHz on one input."""
+    w = 2 * math.pi * 1e3
+    time = start + np.arange(periods * points + 1) / (points * 1e3)
+    if uneven:
+        time = time + 0.3 / (points * 1e3) * np.sin(np.arange(time.size))
+    current = (32e-9 * 0.02 * np.sin(w * time) + 2e-13 * np.cos(2 * w * time)
+               + q * 0.02 ** 2 * w * np.sin(2 * w * time) + 1e-13 * np.sin(3 * w * time))
+    return time, current
+
+
+@pytest.mark.parametrize("known", [-3.2e-13, 6.8e-13])
+@pytest.mark.parametrize("uneven", [False, True])
+def test_charge_fit_recovers_known_q(known, uneven):
+    time, current = tone_run(known, uneven=uneven)
+    found = fit.charge(time, current, 0.02, 1e3)
+    print(f"charge {known * 1e15:+.1f} fF/V fitted as {found * 1e15:+.4f} fF/V")
+    assert found == pytest.approx(known, rel=1e-3)
+
+
+def test_charge_fit_reads_the_amplitude_squared():
+    time, current = tone_run(5e-13)
+    assert fit.charge(time, current, 0.04, 1e3) == pytest.approx(5e-13 / 4, rel=1e-3)
+
+
+@pytest.mark.parametrize("damage", ["nan", "short", "falling", "no amplitude"])
+def test_charge_fit_refuses_bad_run(damage):
+    time, current = tone_run(5e-13)
+    amplitude = 0.02
+    if damage == "nan":
+        current[100] = math.nan
+    elif damage == "short":
+        time, current = time[:600], current[:600]
+    elif damage == "falling":
+        time = time[::-1]
+    else:
+        amplitude = 0.0
+    with pytest.raises(MeasurementError):
+        fit.charge(time, current, amplitude, 1e3)
+
+
+def test_charge_term_gives_the_second_harmonic_of_the_resonator(executable, tmp_path):
+    """G1's charge q sends q A^2 w at 2w into v1, which the resonator passes at 1 / sqrt(10) of 1 / G4.
+
+    For q = 200 fF/V, A = 20 mV and G4 = 15 nS that is 5.03 pA and 0.053 % of the fundamental.
+    """
+    frequency = 1e3
+    thd = {}
+    for q in (0.0, 2e-13, 4e-13):
+        params = tmp_path / "params.txt"
+        fit.write_params(params, ideal_params(half_charge_inp_f_per_v=q))
+        record = model.run(executable, params, tmp_path / "tone.txt", tone1_v=0.02, tone1_hz=frequency,
+                           stop=30e-3 + 10 / frequency, every=5)
+        thd[q] = measure.settled_thd(record["time"], record["four"], frequency, 10)
+    added = {q: math.sqrt(thd[q] ** 2 - thd[0.0] ** 2) for q in (2e-13, 4e-13)}
+    expected = 2e-13 * 0.02 ** 2 * 2 * math.pi * frequency / (G / 2) / math.sqrt(10) / 0.02
+    print(f"added distortion {100 * added[2e-13]:.4f} % and {100 * added[4e-13]:.4f} %, "
+          f"expected {100 * expected:.4f} % for 200 fF/V")
+    assert added[2e-13] == pytest.approx(expected, rel=0.05)
+    assert added[4e-13] == pytest.approx(2 * expected, rel=0.05)
 
 
 def test_capacitance_takes_out_the_damping_doublet():
