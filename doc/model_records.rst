@@ -9,12 +9,18 @@ and compiled with Verilator. Every voltage is taken against vsg:
 
 Each transconductor (model/tarq_ota.sv) delivers
 
-    I = I0 + Isat sinh(a x) / (b + cosh(a x)) - gout vout,  x = vd - Vos
+    I = [I0 + Isat sinh(a x) / (b + cosh(a x))] (1 + k vcm),  x = vd - Vos
 
-through its mirror doublet (1 + s/wz) / (1 + s/wp). The output follower is a
+through its mirror doublet (1 + s/wz) / (1 + s/wp), with vcm the mean of its
+two inputs, and adds
+
+    d(qp vp^2 + qn vn^2) / dt - gout vout
+
+where vp and vn are its inputs against vsg: the charge that each driven input
+sends to the output, which gives even harmonics that grow with frequency. The output follower is a
 gain with one pole. The model steps at 100 ns with explicit Euler for the two
 capacitors, and each pole is discretised exactly. The fastest pole that the
-fit finds is the mirror pole of G2 and G3, near 160 kHz (1 us), which the step
+fit finds is the mirror pole of G2 and G3, near 170 kHz (1 us), which the step
 resolves tenfold. With
 G2 = G3 = G, G1 = G4 = G/2 and no parasitics, the model gives 1000.09 Hz,
 Q 2.002 and +0.01 dB for a G/2πC of 1000 Hz (tests/test_model.py).
@@ -23,10 +29,14 @@ The model bench (``signoff sim signoff/tarq.toml model --corner CORNER``) fits
 every parameter at the corner from runs that it makes itself, with nothing
 cached between runs:
 
-- bench/gm.sp gives the DC sweep, the held-output sweep and the AC response of
-  both transconductor sizes (schematic, code 8). The characteristic above is
-  fitted to the whole ±250 mV sweep, gout is the slope of the held-output
-  sweep, and the pole and zero come from the AC response.
+- bench/gm.sp gives the DC sweep, the held-output sweep, the AC response and a
+  1 kHz tone run of both transconductor sizes (extraction of the drawn
+  transconductor and tail array, code 8). The characteristic above is fitted
+  to the whole ±250 mV differential sweep; k is fitted to a sweep that drives
+  one input with the other on vsg, as in the filter; gout is the slope of the
+  held-output sweep; the pole and zero come from the AC response; and qp and
+  qn are the sin(2wt) part of the output current when a 20 mV tone drives inp
+  alone or inn alone.
 - bench/cap.sp drives v1 and v2 of the extracted core in turn at code 8 and
   reads C1 and C2 from the imaginary part of each node's admittance at 1 kHz.
   G4's own doublet is taken out of C1, because the model carries it already.
@@ -40,8 +50,9 @@ G1 takes vin against v1 and no G4 is present. It is kept for comparison only.
 Fit at tt
 ---------
 
-These are the parameters of the model bench run at tt on revision 631bd15
-(``make model-params``).
+These are the parameters of the model bench run at tt on revision 3aa25e6
+(``signoff sim signoff/tarq.toml model --corner tt``), on the extracted
+transconductor and tail array.
 
 .. list-table::
    :header-rows: 1
@@ -50,11 +61,11 @@ These are the parameters of the model bench run at tt on revision 631bd15
      - G1 and G4
      - G2 and G3
    * - G = Isat a / (1 + b)
-     - 32.15 nS
-     - 63.62 nS
+     - 32.17 nS
+     - 63.65 nS
    * - Isat
-     - 2.924 nA
-     - 5.854 nA
+     - 2.926 nA
+     - 5.857 nA
    * - a
      - 33.05 /V
      - 32.68 /V
@@ -63,19 +74,27 @@ These are the parameters of the model bench run at tt on revision 631bd15
      - 2.007
    * - Vos
      - -0.044 mV
-     - 0.009 mV
+     - 0.007 mV
+   * - k
+     - -2.60 %/V
+     - -2.81 %/V
+   * - qp and qn
+     - -685 fF/V and +319 fF/V
+     - -906 fF/V and +527 fF/V
    * - gout
      - 0.019 nS
-     - 0.037 nS
+     - 0.036 nS
    * - mirror pole and zero
-     - 107 kHz and 288 kHz
-     - 158 kHz and 424 kHz
+     - 80 kHz and 141 kHz
+     - 174 kHz and 325 kHz
 
-C1 is 10.46 pF and C2 10.21 pF on the extracted core, and the follower has a
-gain of 0.99962 and its pole at 38.7 kHz. The curve fits the DC sweep to
-0.034 % of Isat (rms). The model then gives f0 981.05 Hz, Q 2.029 and
-+0.117 dB, against 984.06 Hz, Q 2.041 and +0.169 dB on the transistors, so
-the model's centre is 0.31 % low.
+C1 is 10.32 pF and C2 10.75 pF, and the follower has a gain of 0.99962 and
+its pole at 37.8 kHz. The curve fits the DC sweep to 0.033 % and 0.034 % of
+Isat (rms). The model then gives f0 963.29 Hz, Q 1.953 and +0.066 dB, against
+964.53 Hz, Q 1.951 and +0.053 dB on the drawn channel's extraction, so the
+model's centre is 0.13 % low. With the schematic transconductor and tail array
+(their layout keys taken out) the fit gave the same G, Isat and b within
+0.03 %, and a mirror pole of 107 kHz (half) and 158 kHz (full).
 
 Stress records
 --------------

@@ -14,7 +14,7 @@ module tarq_ota
     output real  iout
 );
 
-  real x, static_a, lag_a, decay, direct, inp_sq, inn_sq, charge_a;
+  real x, static_a, lag_a, decay, direct, inp_sq, inn_sq, steer, charge_a;
 
   // saturate as the characteristic fitted to the DC sweep
   // The argument is clipped where the curve is flat, to keep cosh finite. Inputs are
@@ -40,7 +40,12 @@ module tarq_ota
 
   // add the charge that a driven input sends to the output
   // Each input's gate charge reaches the mirror as d(q v^2)/dt, fitted to the tone run, which
-  // gives the even harmonics that grow with frequency.
+  // gives the even harmonics that grow with frequency. The pair steers it as it steers the
+  // signal, so it is scaled by the curve's slope over its slope at zero, which is 1 for a
+  // small input and falls to 0 when a large input switches the pair over.
+  always_comb
+    steer = (fit.shape + 1.0) * (fit.shape * $cosh(x) + 1.0) / ((fit.shape + $cosh(x)) * (fit.shape + $cosh(x)));
+
   initial begin
     inp_sq = 0.0;
     inn_sq = 0.0;
@@ -52,8 +57,8 @@ module tarq_ota
   end
 
   always_comb
-    charge_a = (fit.charge_inp_f_per_v * (inp * inp - inp_sq)
-                + fit.charge_inn_f_per_v * (inn * inn - inn_sq)) / step_s;
+    charge_a = steer * (fit.charge_inp_f_per_v * (inp * inp - inp_sq)
+                        + fit.charge_inn_f_per_v * (inn * inn - inn_sq)) / step_s;
 
   assign iout = direct * static_a + (1.0 - direct) * lag_a + charge_a - fit.gout_s * out;
 
