@@ -643,13 +643,16 @@ specification's 1.5 dB, while the largest of the 800 samples is +1.18 dB. The
 peak-gain row is judged on the nominal device, and each part's peak gain is not
 trimmed, so this tail is a yield figure to watch rather than a failed row.
 
-Crossings on the drawn blocks
------------------------------
+Crossings on the drawn channel
+------------------------------
 
-``make crossings`` was rerun on revision 6c5dd65, with every block simulated
-from its extraction and the retuned signal ground. The stability rows now run
-at codes 0, 8 and 15 at every crossing. Every row that applies was met, no
-block stopped working, and the run printed no miss.
+``make crossings`` was rerun on revision 449496b, with the channel drawn as one
+macro: the ac, func, trim, ground and stress benches hold the whole channel and
+simulate its extraction, and the stab, idle and leak benches simulate each
+block's extraction (the core with its placed transconductor and tail array
+cells). The stability rows run at codes 0, 8 and 15. Every row that applies
+was met, no block stopped working, and the run printed no miss
+(build/crossings/crossings.log).
 
 .. list-table::
    :header-rows: 1
@@ -660,56 +663,59 @@ block stopped working, and the run printed no miss.
      - ff, 1.32 V, 70 C, slow passives
      - ss, 1.32 V, 70 C, slow passives
    * - ac f0 (Hz), q, peak gain (dB)
-     - 1057, 1.993, +0.08
-     - 1056, 1.996, +0.18
-     - 880, 1.980, +0.06
-     - 872, 1.978, +0.14
+     - 1065, 1.948, -0.05
+     - 1064, 1.954, +0.06
+     - 885, 1.944, -0.05
+     - 878, 1.944, +0.04
    * - ground q, peak gain (dB), ripple (mV/V)
-     - 1.980, -0.05, 34.7
-     - 2.020, +0.27, 14.0
-     - 1.967, -0.07, 35.9
-     - 1.999, +0.21, 17.0
+     - 1.962, -0.03, 18.7
+     - 1.979, +0.15, 14.5
+     - 1.957, -0.04, 21.4
+     - 1.968, +0.12, 18.0
    * - trim code, f0 (Hz)
-     - 5, 986
-     - 6, 1007
-     - 13, 999
-     - 13, 991
+     - 5, 1002
+     - 5, 1001
+     - 14, 1011
+     - 14, 1003
    * - stab vsg at codes 0, 8, 15 (deg)
-     - 78.7, 81.6, 85.4
-     - 80.5, 85.2, 90.6
-     - 95.2, 101.0, 107.7
-     - 95.6, 102.0, 108.0
+     - 71.5, 73.9, 76.8
+     - 75.2, 78.6, 82.2
+     - 91.5, 95.7, 98.6
+     - 90.9, 95.2, 97.4
    * - stab output at codes 0, 8, 15 (deg)
-     - 87.1, 86.3, 85.6
-     - 86.9, 86.2, 85.6
-     - 85.9, 85.4, 85.1
-     - 85.9, 85.4, 85.1
+     - 82.2, 81.1, 80.1
+     - 80.3, 79.7, 79.2
+     - 81.6, 80.7, 80.1
+     - 79.9, 79.5, 79.2
    * - func tone gain (dB)
-     - -0.12
-     - +0.00
+     - -0.30
+     - -0.16
      - -0.96
-     - -1.00
+     - -0.98
    * - idle (nA)
-     - 83.2
+     - 83.1
      - 66.6
-     - 78.7
-     - 78.0
+     - 78.6
+     - 77.9
    * - leak ratio at 70 C
      - 0.0113
      - 0.0019
      - 0.0113
      - 0.0019
    * - stress rise (dB), recovery (cycles)
-     - -5.44, 1.7
-     - -6.51, 1.9
+     - -5.36, 1.7
+     - -6.46, 1.8
      - -4.05, 1.4
      - not run
 
-The signal-ground follower's lowest margin, 78.7 degrees, is at the fast and
+The signal-ground follower's lowest margin, 71.5 degrees, is at the fast and
 hot crossing at 1.08 V and code 0, where rhigh is lowest and the shelf that
-the nulling resistor leaves sits nearest 0 dB. The two slow-passive crossings
-trim to code 13, two codes from the top, because the larger C2 lowered the
-untrimmed centre by about 3 %. The function rows there read -1.0 dB untrimmed.
+the nulling resistor leaves sits nearest 0 dB. It was 78.7 degrees on revision
+6c5dd65. The core's dummy capacitor ring, its TopMetal1 band and the larger
+Metal5 sheet now put 235 fF between vsg and vss inside the core, which the
+follower drives; that is the likely cause, but no run has isolated it. The two
+slow-passive crossings trim to code 14, one code from the top (code 13 on
+revision 6c5dd65). The function rows there read -1.0 dB untrimmed.
 
 Trim step over mismatch
 -----------------------
@@ -876,3 +882,29 @@ the fault is judged on f0_trimmed, as the trim range of about -14 % cannot
 take a centre 20 % high at fast_hot back to 1050 Hz. The trim bench on the
 patched copy at fast_hot chose code 0 and read 1103.3 Hz (``signoff sim
 signoff/tarq.toml trim --corner fast_hot``, extracted).
+
+Distortion below 1 % that the model left out
+--------------------------------------------
+
+The model read 0.007 % THD at 20 mV at the centre where the transistors read
+0.054 % (block-drawn core) and 0.13 % (drawn transconductor and tail array,
+``signoff sim bench/records.toml nodes --corner tt``, revision 449496b). v1 and
+vout read the same, and an ideal vsg changed nothing, so neither follower was
+the cause. A transconductor driven from one input, as each is in the filter,
+has an even part in its DC curve (0.04 % at 20 mV, against 0.007 % driven
+differentially), which the model now holds as a common-mode term. That term
+cancels at the centre between G1 and G4, which see the same signal on opposite
+inputs, and the model moved only to 0.011 %. A transconductor driven from one
+input at 1 kHz gave 0.27 % (inp) and 0.13 % (inn) of second harmonic, against
+0.02 % and 0.03 % at 10 Hz: the pair's and diffusors' gate charge reaches the
+mirror and the tail, and its current grows with frequency. The gm bench now
+runs a 20 mV tone on each input, and the model adds d(q v^2)/dt for each, which
+brings it to 0.120 % at 20 mV.
+
+With the charge term unsteered, the three-transconductor stress record at tt
+rose to +1.60 dB on the model against +0.53 dB on transistors, because the
+400 mV blocker swung q v^2 far beyond the 20 mV that fitted it. The charge
+reaches the output only through the conducting side of the pair, so the model
+now scales it by the curve's slope over its slope at zero. The record reads
++0.68 dB at tt, +2.57 dB at slow_cold and +1.78 dB at fast_hot, against +0.53,
++2.61 and +1.71 dB on transistors.

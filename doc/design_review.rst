@@ -12,7 +12,8 @@ the corners and crossings, mismatch samples and power-up sequences (V1 to V8),
 and the stiff signal ground that V1 called for was reviewed before it was
 built (G1 to G5). The drawn core, the model and the datasheet were reviewed
 with runs on the extracted core (E1 to E11), and the drawn periphery with runs
-on every block extracted (F1 to F8).
+on every block extracted (F1 to F8). E4 to E9 are now covered by runs on the
+drawn channel.
 
 .. list-table::
    :header-rows: 1
@@ -273,44 +274,68 @@ on every block extracted (F1 to F8).
      - The tail array cancels only linear gradients for G1, G2 and G4, and
        has dummies only at its row ends.
      - moderate
-     - Not yet. The tail array is redrawn as a cell of its own with a dummy
-       ring when the transconductor and the tail array become cells of the
-       core.
-     - Not covered yet.
+     - The tail array is a cell of its own (tarq_tails), placed once in the
+       core: 0.5 um fingers in a 12 by 6 array inside a ring of 40 dummies,
+       each n side the mirror image of its p side and each side in
+       edge-adjacent and inner rows, at equal mean and mean square distance
+       from the centre. Its track pairs run between vdd tracks.
+     - The placement check that layout/tarq_tails.tcl prints from its own
+       placement list (make layout), and the mismatch rows q and ground_q
+       and the output offset's spread in the sign-off run named in the
+       README.
    * - E5
      - Metal3 rails cross every pair gate, and one riser runs over one finger
        of G3's and G4's inn device only.
      - moderate
-     - Not yet, with the core's rework as E4.
-     - Not covered yet.
+     - The transconductor is a cell of its own (tarq_gm), placed four times
+       in the core, with its pair row turned so that its rails run above
+       and below the row, end dummies in the pair row and no routing over it.
+     - layout/tarq_gm.tcl prints the metal over each pair gate (0.000 um2 for
+       all six devices), and the core routes nothing over the cells' pair
+       rows.
    * - E6
      - The capacitor array has no dummy ring, C2's joining strips add more
        capacitance than C1's, and the core has no fill exclusion, guard ring
        or antenna diode on vsg.
      - low
-     - Not yet, with the core's rework as E4 and the channel's top level.
-     - Not covered yet.
+     - A ring of dummy units on vsg, a v1 plate that balances the strips,
+       NoMetFiller over the pairs, the tail array and the capacitors, a
+       substrate guard ring round the core, and an antenna diode on vsg
+       where the channel joins it. Each trim pin of the channel has one too.
+     - signoff/tarq_core.toml (drc, lvs and core_q) and the extraction, in
+       which v1 and v2 each have 89.95 fF to vsg (signoff extract
+       signoff/tarq_core.toml tarq_core, revision 92720c2).
    * - E7
      - The model's distortion below 1 % is up to seven times lower than the
        transistors'.
      - minor
-     - Not yet. The transistor comparison of v1 and vout comes with the
-       documents' rework after the channel is drawn.
-     - Not covered yet.
+     - One run reads v1 and vout at 20 mV, 34 mV and 59 mV at the centre.
+       They agree, so the follower is not the cause. The cause is the
+       transconductor driven from one input: a common-mode term in its DC
+       curve, which cancels at the centre, and the charge its gates send to
+       the mirror, which grows with frequency. The model carries both, fitted
+       by the gm bench, and reads 0.120 % at 20 mV against 0.133 %.
+     - The nodes record (signoff sim bench/records.toml nodes) against the
+       model's THD record in doc/model_records.rst, and the model's known
+       answer for the charge term in tests/test_model.py.
    * - E8
      - The three-transconductor stress record breaks the 1 dB limit at
        slow_cold and fast_hot, while the records quote tt only.
      - minor
-     - ``make model-stress`` runs the record on the model and on transistors
-       at every corner, and the model records quote each.
-     - The stress records of revision 8a24af1 in doc/model_records.rst.
+     - The steps of ``make model-stress`` run the record on the model and on
+       transistors at every corner, and the model records quote each.
+     - The stress records of revision 92720c2 in doc/model_records.rst:
+       +0.53 dB, +2.61 dB and +1.71 dB on transistors at tt, slow_cold and
+       fast_hot.
    * - E9
      - The crossings table and several quoted figures were stale.
      - minor
-     - The crossings were rerun on the drawn blocks and the figures that
-       this work changed were regenerated. The remaining stale figures (the
-       tail description and kappa) are corrected with E7.
-     - The crossings run recorded in the design notes.
+     - The crossings were rerun on the drawn channel, and the datasheet,
+       README, design notes and model records quote runs of this revision.
+       The datasheet's tail array is now the single fingers it is, and kappa
+       is 0.85, from the model's fit at tt.
+     - The crossings run of revision 449496b in the design notes, and the
+       clean-clone sign-off run named in the README.
    * - E10
      - The -300 mV step overshoots 15.4 mV at fast_hot, more than in the
        first cut.

@@ -50,7 +50,7 @@ G1 takes vin against v1 and no G4 is present. It is kept for comparison only.
 Fit at tt
 ---------
 
-These are the parameters of the model bench run at tt on revision 3aa25e6
+These are the parameters of the model bench run at tt on revision 92720c2
 (``signoff sim signoff/tarq.toml model --corner tt``), on the extracted
 transconductor and tail array.
 
@@ -99,11 +99,42 @@ model's centre is 0.13 % low. With the schematic transconductor and tail array
 Stress records
 --------------
 
-``make model-stress`` ran on revision 631bd15. The tone is the specification's
-50 mV at 1 kHz, and the blocker at 105 Hz starts at 10 ms. The rise is the
-largest reading of the 1 kHz component in dB over its value for the tone
-alone, and the recovery is counted in 1 kHz cycles, both read as the stress
-row reads them.
+The steps of ``make model-stress`` fitted the model at tt, slow_cold and fast_hot and ran
+its stress records there on revision 92720c2, and the three-transconductor copy on
+transistors (``signoff sim bench/records.toml stress3``) on revision 449496b,
+whose circuits and layouts are the same. The tone is the
+specification's 50 mV at 1 kHz, and the blocker at 105 Hz starts at 10 ms. The
+rise is the largest reading of the 1 kHz component in dB over its value for
+the tone alone, and the recovery is counted in 1 kHz cycles, both read as the
+stress row reads them. The copy takes the core's capacitors and filtered pair
+wells and drops G4 (schematic, not a mode of the product).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Four, model (dB, cycles)
+     - Three, model (dB, cycles)
+     - Three, transistors (dB, cycles)
+   * - tt
+     - -5.63, 1.7
+     - +0.68, 2.3
+     - +0.53, 2.2
+   * - slow_cold
+     - -4.87, 1.5
+     - +2.57, 1.6
+     - +2.61, 2.2
+   * - fast_hot
+     - -5.32, 1.7
+     - +1.78, 2.2
+     - +1.71, 1.3
+
+The three-transconductor channel meets the stress row only at tt. At
+slow_cold and fast_hot it rises 1.7 dB to 2.6 dB, over the specification's
+1 dB, on the model and on transistors alike, while the four-transconductor
+channel falls by at least 4.8 dB at every corner.
+
+The model's other records at tt:
 
 .. list-table::
    :header-rows: 1
@@ -114,96 +145,48 @@ row reads them.
      - Four: recovery (cycles)
      - Three: rise (dB)
      - Three: recovery (cycles)
-   * - 400 mV (specification)
-     - 38.1 ms (4 cycles)
-     - -5.87
-     - 1.8
-     - +0.64
-     - 2.4
    * - 400 mV
      - 2 s
-     - -5.82
+     - -5.56
      - 1.9
-     - +0.64
-     - 2.5
+     - +0.68
+     - 2.4
    * - 100 mV
      - 38.1 ms
-     - -1.26
+     - -1.19
      - 1.3
-     - -0.19
-     - 0.9
+     - -0.23
+     - 1.1
    * - 200 mV
      - 38.1 ms
-     - -3.82
-     - 1.8
-     - -1.03
+     - -3.65
+     - 1.7
+     - -1.11
      - 1.9
    * - 700 mV
      - 38.1 ms
-     - -4.71
+     - -4.47
      - 1.7
-     - +4.13
+     - +4.38
      - 2.3
    * - 1 V
      - 38.1 ms
-     - -4.13
+     - -3.88
      - 1.7
-     - +5.05
-     - 3.0
+     - +5.07
+     - 2.0
 
 With four transconductors the 1 kHz component falls while the blocker is on,
 at every amplitude and over the whole 2 s record. With three, it rises above
-the tone's own level: by 0.64 dB at the specification's 400 mV, by 4.1 dB at
-700 mV and by 5.1 dB at 1 V, which misses the specification's 1 dB. At tt the
-three-transconductor channel meets the stress row at 400 mV with only 0.36 dB
-to spare, and at slow_cold and fast_hot it misses it (table below).
-
-The same ``make model-stress`` ran one transistor check of that comparison,
-``signoff sim bench/records.toml stress3 --corner tt``, on a copy of the core
-wired with three transconductors (schematic, not a mode of the product). It
-reads a rise of +0.64 dB and a recovery of 2.5 cycles, against +0.64 dB and 2.4
-cycles from the model. The stress bench on the extracted four-transconductor
-core at tt reads -5.95 dB and 1.8 cycles (``signoff sim signoff/tarq.toml
-stress --corner tt`` on revision 631bd15), against -5.87 dB and 1.8 cycles from
-the model.
-
-``make model-stress`` now fits the model and runs the specification's stress
-input at each corner, and runs the three-transconductor copy on transistors
-there too. The copy takes the core's capacitors (C2 was left at 10.0 pF in
-the earlier runs) and its filtered pair wells. On revision 8a24af1, with the
-drawn blocks extracted and the copy on its schematic:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - Four, model (dB, cycles)
-     - Three, model (dB, cycles)
-     - Three, transistors (dB, cycles)
-   * - tt
-     - -5.62, 1.7
-     - +0.61, 2.3
-     - +0.59, 2.4
-   * - slow_cold
-     - -4.85, 1.5
-     - +2.69, 1.5
-     - +2.74, 2.1
-   * - fast_hot
-     - -5.34, 1.7
-     - +1.89, 2.3
-     - +2.00, 1.7
-
-The three-transconductor channel meets the stress row only at tt. At
-slow_cold and fast_hot it rises 1.9 dB to 2.7 dB, over the specification's
-1 dB, on the model and on transistors alike, while the four-transconductor
-channel falls by at least 4.8 dB at every corner. The 2 s records of the same
-runs read the same rises within 0.05 dB.
+the tone's own level by 4.4 dB at 700 mV and 5.1 dB at 1 V. The 2 s records at
+slow_cold and fast_hot read the 38.1 ms rises within 0.25 dB.
 
 THD records
 -----------
 
-``make model-thd`` ran on revision 631bd15, with tones at half, once and twice
-the model's centre of 981.1 Hz. THD is read over ten whole periods after 30 ms.
+The step of ``make model-thd`` ran on the same fit at tt, with tones at half, once and
+twice the model's centre of 963.3 Hz. THD is read over ten whole periods after
+30 ms.
 
 .. list-table::
    :header-rows: 1
@@ -211,18 +194,59 @@ the model's centre of 981.1 Hz. THD is read over ten whole periods after 30 ms.
    * - Tone
      - Four: 1 % THD at
      - Three: 1 % THD at
-   * - 491 Hz
-     - 46.1 mV
-     - 52.4 mV
-   * - 981 Hz
-     - 116.8 mV
-     - 121.4 mV
-   * - 1962 Hz
-     - 78.4 mV
-     - 83.3 mV
+   * - 482 Hz
+     - 41.5 mV
+     - 47.1 mV
+   * - 963 Hz
+     - 109.9 mV
+     - 119.0 mV
+   * - 1927 Hz
+     - 68.1 mV
+     - 72.0 mV
 
-At the centre the model reaches 1 % THD at 116.8 mV peak, where the distortion
-search on the extracted transistors at tt reads 108.8 mV (sign-off run of
-revision b1c7ddc). Below 20 mV the model's THD settles near 0.003 % at the
-centre. This floor is the second harmonic of the fitted offsets, which grows
-with the amplitude as the fundamental does.
+Distortion below 1 %
+--------------------
+
+Before the charge term the model read 0.0073 % THD at 20 mV at the centre, and
+after it took the common-mode term alone 0.011 %, against 0.13 % on the
+transistors. One transistor run (``signoff sim bench/records.toml nodes
+--corner tt``, revision 449496b, blocks extracted) reads each node at the
+centre (964.7 Hz):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Tone
+     - v1: THD, H2, H3 (%)
+     - vout: THD (%)
+     - model: THD (%)
+   * - 20 mV
+     - 0.133, 0.132, 0.010
+     - 0.135
+     - 0.120
+   * - 34 mV
+     - 0.227, 0.221, 0.053
+     - 0.231
+     - 0.21
+   * - 59 mV
+     - 0.423, 0.385, 0.165
+     - 0.428
+     - 0.35
+
+v1 and vout agree within 0.006 %, so the output follower adds almost nothing,
+and with vsg held by an ideal source the earlier run on the block-drawn core
+read the same THD, so the signal ground's ripple is not the cause either. The
+distortion is the second harmonic, and it comes from the transconductors
+driven from one input, as each is in the filter. Driven that way, a
+transconductor's DC curve carries an even part that the common-mode term k
+holds (0.04 % of the fundamental at 20 mV), but at the centre G1 and G4 see the
+same signal on opposite inputs and their DC even parts cancel. What does not
+cancel grows with frequency: a hand run of one transconductor driven at 20 mV
+read a second harmonic of 0.022 % (inp) and 0.028 % (inn) at 10 Hz, but
+0.27 % (inp) and 0.13 % (inn) at 1 kHz. It is the charge that the pair's and
+diffusors' gates send to the mirror and the tail, d(q v^2)/dt, which the model
+now carries with qp and qn from the gm bench's tone run, steered through the
+pair as the signal is. The model's figures in the table are read from the
+THD record above, interpolated between its amplitudes. The gap that stays is
+10 % of the transistors' THD at 20 mV, 8 % at 34 mV and 17 % at 59 mV, where
+the third harmonic grows.
