@@ -77,7 +77,7 @@ def stress(spec, records, model_folder, out):
 
     # compare the tracked 1 kHz component
     three = measure.read_table(records / "stress.txt", ["y"])
-    record = model.read_record(model_folder / "stress_spec.txt")
+    record = model.read_record(model_folder / "tt" / "stress_spec.txt")
     traces = [(transistors["scale"], transistors["y"], "transistors, four", "black", "-"),
               (three["scale"], three["y"], "transistors, three", "tab:red", "-"),
               (record["time"], record["four"], "model, four", "tab:blue", "--"),

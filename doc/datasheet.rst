@@ -177,13 +177,15 @@ Mismatch
 The spread table above gives f0, Q, peak gain and the output offset (vout
 against vsg at the operating point) over the 20 mismatch samples of the ac
 bench at each corner, untrimmed at code 8. The untrimmed f0 has a sigma of
-about 12.5 Hz (1.3 %), which trim takes out for each part. Q and the peak gain
+about 14 Hz (1.5 %), which trim takes out for each part. Q and the peak gain
 are not trimmed, so their spread is what you get: the peak gain has a sigma of
-0.27 dB to 0.38 dB, and the worst Q of the 60 samples is 2.13. With the source
-on a quiet 0.4 vdd (row ground_q) the worst Q is 2.16, against the
-specification's 2.3. The output offset has a sigma of about 1.7 mV and stays
-within -4.6 mV to +2.0 mV over the 60 samples. The nominal offset is at most
-0.11 mV (at fast_hot). Over 200 samples at tt and slow_cold (``make
+0.30 dB to 0.38 dB, and Q lies within 1.85 to 2.08 over the 60 samples. With
+the source on a quiet 0.4 vdd (row ground_q) it lies within 1.87 to 2.10,
+against the specification's 1.7 to 2.3. The output offset has a sigma of
+2.0 mV to 2.3 mV and stays within -4.9 mV to +4.8 mV over the 60 samples, as
+before the core's matching was redrawn (1.7 mV to 2.4 mV over the runs of
+earlier revisions, which 20 samples a corner do not tell apart). The nominal
+offset is at most 0.57 mV (at fast_hot). Over 200 samples at tt and slow_cold (``make
 mismatch``) the spreads are those of the table in the design notes.
 
 Signal ground
@@ -194,13 +196,13 @@ and driven by a two-stage follower with a Miller capacitor and nulling
 resistor. Both filter capacitors return to vsg, so their signal current flows
 into it, and the follower must hold vsg stiff at audio frequencies. The ground
 bench drives vin from a quiet 0.4 vdd instead of from vsg and reads how far vsg
-moves per volt of input at 1 kHz: 16.4 mV/V at tt, 16.0 mV/V at slow_cold and
-34.5 mV/V at fast_hot. You should read vout against vsg, because
+moves per volt of input at 1 kHz: 17.1 mV/V at tt, 16.9 mV/V at slow_cold and
+18.6 mV/V at fast_hot. You should read vout against vsg, because
 noise and ripple on vsg are common to vin, v1, v2 and vout. A source referred
 to a quiet 0.4 vdd, as a shared preamplifier would be, sees the same filter
 (rows ground_q and ground_peak_gain). Do not load vsg with more than the next
 stage's reference input. vsg has no load capacitor, and its phase margin (row
-vsg_stability, at least 79 degrees at codes 0, 8 and 15 at every corner) was
+vsg_stability, at least 71.7 degrees at codes 0, 8 and 15 at every corner) was
 shown with the channel's own load only.
 
 Supply ripple reaches vsg only through the divider's tap, which 73 pF of MIM
@@ -219,14 +221,14 @@ into v1 and v2 through its gate-to-well capacitance. The supply bench puts
      - 10 kHz
      - Row at 1 kHz
    * - on vsg
-     - 57.8
-     - 45.1
-     - 38.3
+     - 57.4
+     - 43.2
+     - 34.2
      - supply_rejection, at least 30 dB
    * - on a quiet 0.4 vdd
      - 35.1
-     - 23.4
-     - 39.4
+     - 23.3
+     - 35.2
      - supply_rejection_quiet, at least 20 dB
 
 Each entry is the worst rejection in dB over tt, slow_cold and fast_hot in the
@@ -260,22 +262,23 @@ current that the bias diode carries, which the total leaves out.
      - 17.6
      - 15.6
      - 70.1
-     - 10.0
+     - 11.5
    * - slow_cold
      - 30.4
      - 16.0
      - 14.2
      - 60.6
-     - 9.1
+     - 10.4
    * - fast_hot
-     - 48.9
+     - 48.8
      - 20.4
-     - 18.1
-     - 87.4
-     - 11.5
+     - 18.0
+     - 87.3
+     - 13.1
 
 These figures come from ``signoff sim signoff/tarq.toml idle --corner
-tt,slow_cold,fast_hot`` at revision 6c5dd65, with every block extracted. The
+tt,slow_cold,fast_hot`` on the clean clone of revision 23150df, with every
+block extracted. The
 signal ground's share rises at fast_hot, because the rhigh divider's current
 follows the resistor's -2300 ppm/K and its bcs corner.
 
@@ -284,7 +287,7 @@ Trimming one part
 
 A set trim bit removes its group of reference legs, so a higher code gives
 more current and a higher f0, which goes as 1 / (55 - code). Code 8 is the
-untrimmed centre (957 Hz at tt). The span runs from about -14 % (code 0) to
+untrimmed centre (964.5 Hz at tt). The span runs from about -14 % (code 0) to
 +17 % (code 15) about code 8, in monotonic steps of 1.8 % to 2.5 %, and one
 code scales every current together,
 so Q and the peak gain do not move with the code. To trim one part:
@@ -297,7 +300,7 @@ so Q and the peak gain do not move with the code. To trim one part:
    over supply and temperature.
 
 The trim bench does exactly this for each process corner's nominal device and
-gives codes 10 (tt), 14 (slow_cold) and 4 (fast_hot) (sign-off run of the
+gives codes 10 (tt), 14 (slow_cold) and 5 (fast_hot) (sign-off run of the
 revision named in the README). With 34 fixed legs and 10 nA the codes were 10,
 13 and 5, and the span -16 % to +20 % in steps of 2.1 % to 2.8 %. The held centre stays
 within the specification's 5 % over supply and temperature (row f0_trimmed).
@@ -338,8 +341,11 @@ The SystemVerilog model in model/ holds four saturating transconductors and
 the two capacitors, with the output follower as one pole. The model bench
 fits every parameter at the corner from runs it makes itself: the
 transconductor bench for both sizes, and the capacitance of v1 and v2 against
-vsg on the extracted core. Its centre lies 0.18 % (tt), 0.23 % (slow_cold) and
-0.58 % (fast_hot) below the transistors' (row model_agreement). The model carries the records that are
+vsg on the extracted core. Its centre lies 0.13 % (tt), 0.13 % (slow_cold) and
+0.27 % (fast_hot) below the transistors' (row model_agreement). Each
+transconductor also carries the common-mode term and the input charge that a
+transconductor driven from one input shows, so that the model's THD at the
+centre lies within 17 % of the transistors' from 20 mV to 59 mV. The model carries the records that are
 too long for sign-off, such as full THD sweeps and long two-tone inputs (``make
 model-stress``, ``make model-thd``). Their results are in the document on the
 real-number model and its long records. You can also run the model with three
@@ -522,13 +528,13 @@ was made, and the design notes give each with its run.
 Curves
 ------
 
-The curves are drawn by doc/curves.py. The response and noise curves come
-from the sign-off run of the characteristics above (``python3 doc/curves.py
---curves response,noise``). The stress and distortion curves come from the
-sign-off run of revision b1c7ddc, with the extracted core and the other blocks
-on their schematics, and from the long records on the model, which ran on
-revision 631bd15 (``make model-stress`` and ``make model-thd``). Both predate the
-drawn periphery, the retuned signal ground and the larger C2.
+The curves are drawn by doc/curves.py from the sign-off run of the
+characteristics above (``python3 doc/curves.py --signoff`` with that run's
+folder), with the drawn channel extracted. The model's curves come from the
+long records of revision 92720c2 at tt in the document on the model (the steps
+of ``make model-stress`` and ``make model-thd``), and the three-transconductor
+transistor curve from ``signoff sim bench/records.toml stress3`` on revision
+449496b, whose circuits and layouts are the same.
 
 .. image:: response.png
 
@@ -539,7 +545,7 @@ code at tt (every block extracted, ac and trim benches).
 
 Output under the stress input at tt on transistors with four transconductors,
 and the tracked 1 kHz component of four cases: the transistors with four
-transconductors (extracted core) and with three (schematic copy,
+transconductors (drawn channel, extracted) and with three (schematic copy,
 ``signoff sim bench/records.toml stress3``), and the model with four and with
 three.
 

@@ -508,9 +508,9 @@ Q over 200 mismatch samples
 ---------------------------
 
 ``make mismatch`` ran the ac and ground benches with 200 fixed-seed samples at
-tt and slow_cold, untrimmed at code 8, on revision 6c5dd65 with every block
-extracted. Every one of the 800 runs solved. The table is printed by
-``bench/results.py --mismatch``.
+tt and slow_cold, untrimmed at code 8, on revision 449496b, with the drawn
+channel's extraction. Every one of the 800 runs solved. The table is printed
+by ``bench/results.py --mismatch``.
 
 .. list-table::
    :header-rows: 1
@@ -527,121 +527,123 @@ extracted. Every one of the 800 runs solved. The table is printed by
    * - ac
      - slow_cold
      - f0_hz
-     - 870.4
-     - 15.91
-     - 826.5
-     - 923.1
-     - 806.7
-     - 934
+     - 876.4
+     - 14.98
+     - 838.8
+     - 917.2
+     - 816.5
+     - 936.3
    * - ac
      - slow_cold
      - q
-     - 1.993
-     - 0.06666
-     - 1.818
-     - 2.159
-     - 1.727
-     - 2.26
+     - 1.957
+     - 0.06471
+     - 1.813
+     - 2.103
+     - 1.698
+     - 2.216
    * - ac
      - slow_cold
      - peak_gain_db
-     - 0.1883
-     - 0.325
-     - -0.6919
-     - 1.086
-     - -1.112
-     - 1.488
+     - 0.05778
+     - 0.3233
+     - -0.7417
+     - 0.9936
+     - -1.235
+     - 1.351
    * - ac
      - tt
      - f0_hz
-     - 959.1
-     - 15.7
-     - 916.3
-     - 1014
-     - 896.3
-     - 1022
+     - 966.4
+     - 14.88
+     - 927.9
+     - 1007
+     - 906.8
+     - 1026
    * - ac
      - tt
      - q
-     - 1.998
-     - 0.05977
-     - 1.839
-     - 2.146
-     - 1.759
-     - 2.237
+     - 1.959
+     - 0.05848
+     - 1.823
+     - 2.086
+     - 1.725
+     - 2.193
    * - ac
      - tt
      - peak_gain_db
-     - 0.1998
-     - 0.2901
-     - -0.5998
-     - 1.002
-     - -0.9605
-     - 1.36
+     - 0.06502
+     - 0.2896
+     - -0.6625
+     - 0.8985
+     - -1.093
+     - 1.223
    * - ground
      - slow_cold
      - f0_hz
-     - 868.7
-     - 15.82
-     - 825
-     - 921.1
-     - 805.4
-     - 932
+     - 874.7
+     - 14.9
+     - 837.1
+     - 915.1
+     - 815.1
+     - 934.3
    * - ground
      - slow_cold
      - q
-     - 2.016
-     - 0.06843
-     - 1.837
-     - 2.186
+     - 1.981
+     - 0.06637
+     - 1.833
+     - 2.129
+     - 1.715
+     - 2.246
+   * - ground
+     - slow_cold
+     - peak_gain_db
+     - 0.1414
+     - 0.3267
+     - -0.6688
+     - 1.092
+     - -1.165
+     - 1.448
+   * - ground
+     - tt
+     - f0_hz
+     - 964.4
+     - 14.8
+     - 926.3
+     - 1004
+     - 905.2
+     - 1024
+   * - ground
+     - tt
+     - q
+     - 1.983
+     - 0.06003
+     - 1.844
+     - 2.115
      - 1.743
-     - 2.29
-   * - ground
-     - slow_cold
-     - peak_gain_db
-     - 0.2677
-     - 0.3291
-     - -0.618
-     - 1.177
-     - -1.049
-     - 1.584
-   * - ground
-     - tt
-     - f0_hz
-     - 957.1
-     - 15.61
-     - 914.5
-     - 1011
-     - 894.7
-     - 1020
-   * - ground
-     - tt
-     - q
-     - 2.021
-     - 0.06133
-     - 1.858
-     - 2.172
-     - 1.776
-     - 2.266
+     - 2.223
    * - ground
      - tt
      - peak_gain_db
-     - 0.2761
-     - 0.2937
-     - -0.5281
-     - 1.089
-     - -0.8989
-     - 1.451
+     - 0.1502
+     - 0.2928
+     - -0.5875
+     - 0.9977
+     - -1.021
+     - 1.321
 
-Q now centres on 2.0 in the ac bench (mean 1.998 at tt) and sits 1 % higher in
-the ground bench (2.021), where the ripple on vsg remains. The 4 sigma span of
-Q stays inside the specification's 1.7 to 2.3 in both benches, with the ground
-bench's upper end at 2.29 at slow_cold (2.317 before Q was centred). The peak
-gain is not centred by the capacitors. Its 4 sigma span reaches +1.49 dB in
-the ac bench and +1.58 dB in the ground bench at slow_cold, against the
-specification's 1.5 dB, while the largest of the 800 samples is +1.18 dB. The
-peak-gain row is judged on the nominal device, and each part's peak gain is not
-trimmed, so this tail is a yield figure to watch rather than a failed row.
+On revision 6c5dd65, with the blocks wired by the schematic, Q's mean was
+1.998 (ac) and 2.021 (ground) at tt. On the drawn channel it is 1.959 and
+1.983, about 2 % lower. The two runs differ in the core's placed cells, its
+dummy ring and strips, and the top-level wiring together, and which of them
+moved Q was not isolated. The 4 sigma span of Q stays inside the
+specification's 1.7 to 2.3 except at the low end of the ac bench at
+slow_cold, which reaches 1.698, 0.002 under 1.7; the lowest of the 400 ac
+samples there and at tt is 1.813. The peak gain's 4 sigma span now reaches
++1.35 dB (ac) and +1.45 dB (ground) at slow_cold, inside the specification's
+1.5 dB, and the largest of the 800 samples is +1.09 dB. The untrimmed f0's
+sigma is 14.9 Hz (1.5 %) at tt, against 15.7 Hz on revision 6c5dd65.
 
 Crossings on the drawn channel
 ------------------------------
@@ -841,8 +843,11 @@ At tt the fit moved from the schematic cells (``signoff sim signoff/tarq.toml
 model --corner tt`` with the two cells' layout keys taken out) to the
 extracted ones as follows. G of the half size moved from 32.16 nS to
 32.17 nS and of the full size from 63.64 nS to 63.65 nS. The saturated current
-(2.93 nA and 5.86 nA) and the shape b (2.006 and 2.007) did not move, so the
-linear range Isat / G stayed at 91 mV and 92 mV. The mirror pole of the half
+(2.93 nA and 5.86 nA) and the shape b (2.006 and 2.007) did not move, and the
+gm bench's linear range (the input where the slope has fallen by 1 %) moved
+from -23.80 mV / +23.93 mV to -23.84 mV / +24.05 mV for the half size and from
+-23.23 mV / +23.41 mV to -23.24 mV / +23.54 mV for the full size (``signoff
+sim signoff/tarq.toml gm --corner tt``, both ways). The mirror pole of the half
 size fell from 107 kHz to 80 kHz, with its zero from 291 kHz to 141 kHz, and the
 full size's pole rose from 158 kHz to 174 kHz, with its zero from 428 kHz to
 325 kHz. Both stay over 80 times the centre. The model's centre at tt moved from
@@ -853,6 +858,16 @@ pole of the half size was 64.6 kHz (transconductor alone, the tails on their
 schematic). Contacts on the side that faces the other stack only took it to
 67.4 kHz, and the drawn tail array, whose tail nodes are heavier but lower in
 impedance, gives the 80 kHz above.
+
+The redrawn matching (the tail array's dummy ring and second-order
+placement, no metal over the pair gates, the capacitor array's dummy ring)
+left the mismatch rows where they were within what 20 samples a corner can
+tell. In the clean-clone sign-off run of revision 23150df the output offset's
+sigma is 2.17 mV (tt), 2.26 mV (slow_cold) and 2.03 mV (fast_hot), against
+2.0 mV in the review of the drawn core and 2.3 mV to 2.4 mV in the run of
+revision 8a24af1. Q lies within 1.85 to 2.08 over the 60 samples of row q
+and within 1.87 to 2.10 over those of ground_q. Which devices set the
+offset's sigma was not traced in this work.
 
 Joining strips to vsg after the dummy ring
 ------------------------------------------

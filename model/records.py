@@ -22,10 +22,16 @@ def blocker(amplitude, length):
 
 
 def stress_case(executable, params, name, amplitude, length, tail=10e-3):
-    """Rise and recovery of both channels under one blocker."""
+    """Rise and recovery of both channels under one blocker.
+
+    The record goes into a folder named after the corner folder that holds params.txt,
+    so that the records of one corner are not overwritten by the next.
+    """
     t_off = BLOCKER_ON + length
     every = 10 if length < 0.1 else 100
-    record = model.run(executable, params, OUT / f"stress_{name}.txt", stop=t_off + tail, every=every,
+    folder = OUT / pathlib.Path(params).parent.name
+    folder.mkdir(parents=True, exist_ok=True)
+    record = model.run(executable, params, folder / f"stress_{name}.txt", stop=t_off + tail, every=every,
                        **TONE, **blocker(amplitude, length))
     figures = {}
     for column in ("four", "three"):

@@ -59,78 +59,82 @@ in [doc/model_records.rst](doc/model_records.rst).
 
 ## Results
 
-The table below comes from the sign-off run of revision 8a24af1 in a clean
+The table below comes from the sign-off run of revision 23150df in a clean
 clone (`.ci/run`), printed by `python3 bench/results.py signoff/tarq.toml
 build/signoff/tarq`. The tt column holds the nominal figure, or the range of the
 20 fixed-seed mismatch samples where a row has them, or the figures at codes
 0, 8 and 15 where a row is judged at the three codes, and the worst case is over
 tt, slow_cold and fast_hot. The Source column is read from the cells.spice of
-every run of the row's bench. "extracted" means that every block in the bench
-was simulated from Magic's extraction of its drawn layout, with the channel's
-top-level wiring from design/tarq.sp and its two estimated wire loads.
-model_agreement fits the model on the schematic transconductor and tail array,
-so its bench names them and signoff prints its status as "met on the
-schematic".
+every run of the row's bench. "extracted" means that every cell in the bench
+was simulated from Magic's extraction of its drawn layout: the whole channel,
+with the wiring between its blocks, where the bench holds the channel, and
+each block where the bench splits the channel. model_agreement fits the model
+on the extraction of the drawn transconductor and tail array.
 
 | Row | Limit | tt | Worst | Where | Status | Source |
 |---|---|---|---|---|---|---|
-| f0_trimmed (Hz) | at least 950, at most 1050 | 1006.9 | 993.08 | fast_hot | met | extracted |
-| q | at least 1.7, at most 2.3 | 1.8858 to 2.0854 (20 samples) | 1.8688 | slow_cold sample 13 | met | extracted |
-| peak_gain (dB) | at least -1.5, at most 1.5 | 0.15567 | 0.15567 | tt | met | extracted |
-| noise (uV rms) | at most 200 | 119.36 | 132.38 | fast_hot | met | extracted |
-| thd_amplitude (mV peak) | at least 20 | 106.77 | 97.629 | slow_cold | met | extracted |
-| stress_rise (dB) | at most 1 | -5.6831 | -4.8905 | slow_cold | met | extracted |
+| f0_trimmed (Hz) | at least 950, at most 1050 | 1006.3 | 1011.9 | fast_hot | met | extracted |
+| q | at least 1.7, at most 2.3 | 1.8597 to 2.0672 (20 samples) | 1.8459 | slow_cold sample 13 | met | extracted |
+| peak_gain (dB) | at least -1.5, at most 1.5 | 0.052749 | 0.052749 | tt | met | extracted |
+| noise (uV rms) | at most 200 | 118.72 | 131.6 | fast_hot | met | extracted |
+| thd_amplitude (mV peak) | at least 20 | 102.87 | 95.162 | slow_cold | met | extracted |
+| stress_rise (dB) | at most 1 | -5.6278 | -4.8534 | slow_cold | met | extracted |
 | stress_recovery (cycles) | at most 5 | 1.7 | 1.7 | tt | met | extracted |
-| supply_current (nA) | at most 100 | 70.0618 | 70.062 | tt | met | extracted |
+| supply_current (nA) | at most 100 | 70.0628 | 70.063 | tt | met | extracted |
 | trim_leakage | at most 0.1 | 0.00460467 | 0.011283 | fast_hot temp=70 | met | extracted |
-| function_typical (dB) | at least -1.5, at most 1.5 | 0.062186 | 0.062186 | tt | met | extracted |
-| function (dB) | at least -3, at most 3 | 0.062186 | -0.94921 | slow_cold | met | extracted |
-| vsg_stability (deg) | at least 60 | 86.456 / 90.769 / 95.022 | 73.529 | fast_hot code=0 | met | extracted |
-| buffer_stability (deg) | at least 60 | 80.26 / 79.806 / 79.448 | 79.448 | tt code=15 | met | extracted |
-| model_agreement (%) | at least -3, at most 3 | -0.20341 | -0.47492 | fast_hot | met on the schematic | model against extracted but tarq_gm, tarq_tails |
-| noise_stretch (uV rms), stretch | at most 120 | 119.36 | 119.36 | tt | met (stretch) | extracted |
-| dynamic_range (dB), stretch | at least 40 | 56.177 | 56.177 | tt | met (stretch) | extracted |
-| ground_q | at least 1.7, at most 2.3 | 1.9077 to 2.1132 (20 samples) | 2.1132 | tt sample 19 | met | extracted |
-| ground_peak_gain (dB) | at least -1.5, at most 1.5 | 0.23934 | 0.23934 | tt | met | extracted |
-| vsg_stability_mismatch (deg) | at least 60 |  | 95.888 | slow_cold code=15 sample 19 | met | extracted |
-| supply_rejection (dB) | at least 30 | 45.0599 | 45.06 | tt | met | extracted |
-| supply_rejection_quiet (dB) | at least 20 | 26.8695 | 23.418 | fast_hot | met | extracted |
-| function_late_bias (dB) | at least -1.5, at most 1.5 | 0.062174 | 0.062174 | tt ptat_delay=1m | met | extracted |
+| function_typical (dB) | at least -1.5, at most 1.5 | -0.040259 | -0.040259 | tt | met | extracted |
+| function (dB) | at least -3, at most 3 | -0.040259 | -1.0282 | slow_cold | met | extracted |
+| vsg_stability (deg) | at least 60 | 84.896 / 88.911 / 92.361 | 71.741 | fast_hot code=0 | met | extracted |
+| buffer_stability (deg) | at least 60 | 80.086 / 79.604 / 79.216 | 79.216 | tt code=15 | met | extracted |
+| model_agreement (%) | at least -3, at most 3 | -0.12819 | -0.26922 | fast_hot | met | model against extracted |
+| noise_stretch (uV rms), stretch | at most 120 | 118.72 | 118.72 | tt | met (stretch) | extracted |
+| dynamic_range (dB), stretch | at least 40 | 55.798 | 55.798 | tt | met (stretch) | extracted |
+| ground_q | at least 1.7, at most 2.3 | 1.8812 to 2.0943 (20 samples) | 1.8668 | slow_cold sample 13 | met | extracted |
+| ground_peak_gain (dB) | at least -1.5, at most 1.5 | 0.13681 | 0.13681 | tt | met | extracted |
+| vsg_stability_mismatch (deg) | at least 60 |  | 86.505 | slow_cold code=15 sample 24 | met | extracted |
+| supply_rejection (dB) | at least 30 | 47.1984 | 43.228 | fast_hot | met | extracted |
+| supply_rejection_quiet (dB) | at least 20 | 27.1153 | 23.267 | fast_hot | met | extracted |
+| function_late_bias (dB) | at least -1.5, at most 1.5 | -0.040238 | -0.040238 | tt ptat_delay=1m | met | extracted |
 
 The same run spreads f0, Q, the peak gain and the output offset (vout against
 vsg at the operating point, in mV) over the 20 mismatch samples of the ac bench
 at each corner as below (printed by the same script from each sample's run
 folder). f0 is untrimmed at code 8 here.
 
-| Corner |f0_hz | q | peak_gain_db | offset_mv |
+| Corner | f0_hz | q | peak_gain_db | offset_mv |
 |---|---|---|---|---|
-| fast_hot | 1057 to 1099 (sigma 11.4) | 1.907 to 2.069 (sigma 0.0524) | -0.4474 to 0.5666 (sigma 0.266) | -3.559 to 3.651 (sigma 2.3) |
-| slow_cold | 854.9 to 901 (sigma 12) | 1.869 to 2.082 (sigma 0.0707) | -0.5625 to 0.7422 (sigma 0.353) | -2.602 to 5.083 (sigma 2.43) |
-| tt | 945.6 to 989.6 (sigma 12) | 1.886 to 2.085 (sigma 0.0643) | -0.5033 to 0.7011 (sigma 0.321) | -2.867 to 4.533 (sigma 2.35) |
+| fast_hot | 1054 to 1100 (sigma 13.5) | 1.874 to 2.049 (sigma 0.0511) | -0.5304 to 0.5575 (sigma 0.301) | -4.929 to 3.482 (sigma 2.03) |
+| slow_cold | 849.6 to 900.7 (sigma 14.3) | 1.846 to 2.076 (sigma 0.0673) | -0.6291 to 0.917 (sigma 0.38) | -4.348 to 4.811 (sigma 2.26) |
+| tt | 940.9 to 991.5 (sigma 14.3) | 1.86 to 2.067 (sigma 0.0612) | -0.5373 to 0.8173 (sigma 0.343) | -4.404 to 4.4 (sigma 2.17) |
 
-Each drawn block passes its own configuration in the same run, with zero DRC
-errors, an LVS match and one row on the block alone at tt, slow_cold and
-fast_hot. trim_step and vsg_level also hold over 30 mismatch samples at each
-corner, with one drawn array stepped through all 16 codes in each sample:
+Each drawn block and the drawn channel pass their own configurations in the
+same run, with zero DRC errors, an LVS match and one row on the block alone at
+tt, slow_cold and fast_hot; the channel's also passes the LEF check.
+trim_step and vsg_level also hold over 30 mismatch samples at each corner,
+with one drawn array stepped through all 16 codes in each sample. The core's
+area and wiring include its placed tarq_gm cells (819 um2 each) and tarq_tails
+(13,873 um2), and the channel's include every block:
 
 | Block | Configuration | Area (um2) | Wiring (fF) | Row | tt | Worst |
 |---|---|---|---|---|---|---|
-| tarq_core | signoff/tarq_core.toml | 39,669 | 1,115 | core_q: quality factor on v1 | 1.973 | 1.968 (slow_cold) |
+| tarq | signoff/tarq_channel.toml | 192,000 | 7,500 | channel_function: tone gain after power-up (dB) | -0.040 | -1.028 (slow_cold) |
+| tarq_core | signoff/tarq_core.toml | 58,802 | 2,438 | core_q: quality factor on v1 | 1.949 | 1.947 (slow_cold) |
 | tarq_bias | signoff/tarq_bias.toml | 6,603 | 310 | trim_step: largest trim step (%) | 2.444 to 2.770 (30 samples) | 2.839 (slow_cold sample 6) |
-| tarq_vsg | signoff/tarq_vsg.toml | 54,913 | 3,611 | vsg_level: vsg against 0.4 vdd (%) | -0.334 to +0.386 (30 samples) | +0.418 (slow_cold sample 27) |
+| tarq_vsg | signoff/tarq_vsg.toml | 54,913 | 3,611 | vsg_level: vsg against 0.4 vdd (%) | -0.334 to +0.385 (30 samples) | +0.418 (slow_cold sample 27) |
 | tarq_buf | signoff/tarq_buf.toml | 16,468 | 871 | buf_gain: follower gain at 1 kHz (dB) | -0.0044 | -0.0072 (fast_hot) |
 
-The bias holds 40 fixed legs instead of 34, with the PTAT current raised from
-10 nA to 11.46 nA so that every mirrored current stays as it was. f0 now goes
-as 1 / (55 - code): the span about code 8 is -14 % to +17 % (it was -16 % to
-+20 %), the steps are 1.8 % to 2.5 % (2.1 % to 2.8 %), and the trim chooses
-codes 10, 14 and 4 at tt, slow_cold and fast_hot (10, 13 and 5 before). Other
-figures that moved against the run of revision 93313ea: the output offset's
-sigma rose from 1.7 mV to 2.4 mV and the signal-ground follower's lowest
-margin fell from 79.0 to 73.5 degrees (fast_hot, code 0), both after the
-signal-ground and output-follower changes; the noise at tt rose from 118.6 uV
-to 119.4 uV, because the output follower's pair lost the reverse body bias of
-a well on vdd.
+f0 goes as 1 / (55 - code), from about -14 % to +17 % about code 8 in steps of
+1.8 % to 2.5 %, and the trim chooses codes 10, 14 and 5 at tt, slow_cold and
+fast_hot. Figures that moved against the run of revision 8a24af1, where the blocks were wired
+by the schematic with two estimated wire loads and the core drew its own
+transconductors and tail array: Q at tt fell from about 1.97 to 1.951 (ac, nominal),
+the signal-ground follower's lowest margin from 73.5 to 71.7 degrees
+(fast_hot, code 0), the noise at tt from 119.4 uV to 118.7 uV, and the
+distortion search's 1 % point at tt from 106.8 mV to 102.9 mV, while the output
+offset's sigma moved from 2.3 mV to 2.4 mV to 2.0 mV to 2.3 mV (20 samples a
+corner). The
+drawn core, its cells and the top-level wiring changed together, so these
+moves are not assigned to one of them.
 
 A negative stress rise means that the 1 kHz output component falls while the
 105 Hz burst saturates G1, so the filter stays damped under an input far beyond
@@ -198,14 +202,15 @@ need no model records).
 
 | Command | Time on this machine (8 cores) |
 |---|---|
-| `make test` | 39 s |
-| `make tt` (JOBS=2) | 19 min 20 s |
-| `.ci/run` (tests and `make signoff` with JOBS=8) | 40 min 0 s |
+| `make test` | 20 s |
+| `make tt` (JOBS=2) | 5 min 46 s |
+| `.ci/run` (tests and `make signoff` with JOBS=8) | 14 min 3 s |
 
-These three were timed at revision 8a24af1 while they ran at the same time on
-the machine with each other and with two more simulators, so each would be
-shorter alone. The spec check of the channel's configuration took 28 min of
-the CI run, over the 30 minutes that CI aims at once the rest is added.
+`.ci/run` was timed on the clean clone of revision 23150df, with a 200-sample
+mismatch run of four simulators still on the machine for its first five
+minutes, and `make test` is its test step. `make tt` ran alone afterwards on
+the same circuits and benches. The spec check of the channel's benches took
+7 min 19 s of the CI run.
 
 `make crossings` runs the shortest bench of each block at four crossings of the
 supply, temperature and passive ranges (outside CI), and `make picture`
