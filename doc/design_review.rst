@@ -197,9 +197,11 @@ drawn channel.
        58 degrees at the corners, and the right-half-plane zero sat near
        62 kHz.
      - major
-     - An rhigh nulling resistor of 5.9 MOhm in series with a 2 pF Miller
-       capacitor. The stab bench reads 101 degrees at tt, 79 at slow_cold and
-       82 at fast_hot (extracted core, schematic periphery).
+     - An rhigh nulling resistor in series with the Miller capacitor (since
+       the retune of E1, 0.62 pF units). In the clean-clone sign-off run of
+       revision 23150df the stab bench reads 88.9 degrees at tt, 99.1 at
+       slow_cold and 74.2 at fast_hot at code 8, and 71.7 at fast_hot and
+       code 0, the lowest (every block extracted).
      - Row vsg_stability at every corner, and the planted fault that wires
        the Miller capacitance past the resistor (one unit until the retune of
        E1, both units since).
