@@ -72,9 +72,11 @@ lock:
 # switch cells. The marks step adds the resistor implants that Magic leaves out of the GDS.
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUT_ORDER := tarq_gm tarq_tails tarq_core tarq_bias tarq_vsg tarq_buf tarq
-LAYOUTS := $(foreach cell,$(LAYOUT_ORDER),$(wildcard layout/$(cell).tcl))
+LAYOUTS := $(LAYOUT_ORDER:%=layout/%.tcl)
+UNORDERED := $(filter-out $(LAYOUTS) layout/draw.tcl,$(wildcard layout/tarq*.tcl))
 
 layout:
+	@test -z "$(UNORDERED)" || { echo "layout: scripts missing from LAYOUT_ORDER: $(UNORDERED)"; exit 1; }
 	mkdir -p build/layout
 	@for script in $(LAYOUTS); do \
 		cell=$$(basename $$script .tcl); \
