@@ -120,9 +120,9 @@ Operating conditions
      - 70
      - °C
    * - PTAT current at iptat
-     - 9.1
-     - 10.0
-     - 11.4
+     - 10.4
+     - 11.46
+     - 13.1
      - nA
    * - Source resistance at vin
      -
