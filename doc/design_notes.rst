@@ -494,6 +494,18 @@ drop ended 0.13 um from the end of the device's own gate contact strip, where
 0.18 um is needed. Each drop now starts below the source pad, and the block
 passes drc, lvs, pex and vsg_level.
 
+The tail rows' end dummies were tied to the tap strip by a Metal1 rect that
+reached the top of their drain and source contacts, 0.21 um under the wide gate
+strip's vbp end over a run of 1.87 um: six M1.e errors (0.22 um beside a line
+wider than 0.3 um over a run of more than 1.0 um) in tarq_vsg and the same six
+in the channel. Neither the sign-off drc nor the kit's run_drc.py Metal1 table
+marked them; a KLayout projection space check run by hand on the GDS did. The
+tie now stops 0.2 um under the row's centre line, so only the 0.26 um contact
+strips reach up, as a leg's do. The same hand check finds no such space in any
+drawn cell, and the block and the channel pass their drc and lvs
+(``signoff run signoff/tarq_vsg.toml --only drc,lvs`` and the same on
+signoff/tarq_channel.toml).
+
 With the drawn follower in the channel, the worst vsg margin fell from 81.03
 degrees to 79.05 degrees (fast_hot, code 0), and every margin of the stab bench
 fell by 2.0 to 4.4 degrees. The tt ripple rose from 15.77 mV/V to 16.26 mV/V,

@@ -321,7 +321,11 @@ foreach {y name} $rows {
     foreach side {a b} offset {-88.75 88.75} {
         set x [expr {$tail_x + $offset}]
         place $tail_dummy ${name}_dummy_$side $x [expr {$y - 0.19}]
-        rect m1 [expr {$x - 5.32}] [expr {$y - 1.48}] [expr {$x + 5.32}] [expr {$y + 0.085}]
+
+        # tie the dummy's gate, drain and source to the tap strip
+        # The tie stops under the drain and source contacts, as a leg's metal does, so the
+        # vbp end of the gate strip keeps 0.22 um from a wide line (M1.e).
+        rect m1 [expr {$x - 5.32}] [expr {$y - 1.48}] [expr {$x + 5.32}] [expr {$y - 0.2}]
     }
 
     # tie the well and collect the drains
