@@ -323,8 +323,9 @@ foreach {y name} $rows {
         place $tail_dummy ${name}_dummy_$side $x [expr {$y - 0.19}]
 
         # tie the dummy's gate, drain and source to the tap strip
-        # The tie stops under the drain and source contacts, as a leg's metal does, so the
-        # vbp end of the gate strip keeps 0.22 um from a wide line (M1.e).
+        # The tie overlaps only the lower ends of the drain and source strips, so above it
+        # just those 0.26 um strips face the gate strip, as on a leg, and the gate strip's
+        # vbp end keeps 0.22 um from any wide line (M1.e).
         rect m1 [expr {$x - 5.32}] [expr {$y - 1.48}] [expr {$x + 5.32}] [expr {$y - 0.2}]
     }
 
